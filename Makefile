@@ -9,6 +9,9 @@ PRIMITIVES = mos_n_s mos_n_m mos_n_l mos_p_s mos_p_m mos_p_l \
 PRIMITIVES += mirror_inter_n_s mirror_inter_n_m mirror_inter_n_l mirror_inter_p_s mirror_inter_p_m mirror_inter_p_l mirror_cc_n_s mirror_cc_n_m mirror_cc_n_l \
               mirror_cc_p_s mirror_cc_p_m mirror_cc_p_l diffpair_cc_n_s diffpair_cc_n_m diffpair_cc_n_l diffpair_cc_p_s diffpair_cc_p_m diffpair_cc_p_l
 PRIMITIVES += mimarray_s mimarray_m mimarray_l
+CASES = odd_mos_p_1 odd_mos_p_2 odd_mos_p_3 odd_mos_p_4 odd_tgate odd_mirror_inter_n odd_mirror_inter_p \
+        odd_diffpair_n_1 odd_diffpair_n_2 odd_diffpair_p
+PRIMITIVES += $(CASES)
 RINGS = ring_p_s ring_p_m ring_p_l ring_n_s ring_n_m ring_n_l
 CONFIGS = primitives sha comparator
 

@@ -44,6 +44,11 @@ set cells {
     mimarray_l  {drogue::mimarray -unit 7.9 -rows 4 -cols 4 -split 2}
 }
 
+# legal calls that once drew unclean cells, kept as signed-off cells
+set file [open [file join $root tests cases legal_calls.tcl]]
+set cells [dict merge $cells [read $file]]
+close $file
+
 if {[info exists ::env(CELLS)] && $::env(CELLS) ne ""} {
     set wanted $::env(CELLS)
 } else {
@@ -59,7 +64,7 @@ foreach cell $wanted {
         puts stderr "layout: $cell: $message"
         exit 1
     }
-    save [file join $out $cell.mag]
+    drogue::write [file join $out $cell.mag]
     puts "layout: wrote $cell"
 }
 quit -noprompt

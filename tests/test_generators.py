@@ -28,6 +28,8 @@ GARBLED = {
         ("mos_size_nan", "-type n -w 2 -l NaN", "-l"),
         ("mos_length_off_grid", "-type n -w 2 -l 0.452", "-l"),
         ("mos_finger_off_grid", "-type n -w 2 -l 0.5 -nf 3", "-nf"),
+        ("mos_replace", "-type n -w 2 -l 0.5 -replace yes", "-replace"),
+        ("mos_name_blank", "-type n -w 2 -l 0.5 -name {}", "-name"),
     ],
     "drogue::ring": [
         ("ring_unknown", "-kind p -box {0 0 2 2} -width 0.3 -nf 2", "-nf"),
@@ -323,6 +325,187 @@ class RuleTable(unittest.TestCase):
         self.assertTrue(require.startswith("failed "), require)
         self.assertIn("licon.tap.enc1", require)
         self.assertNotIn(" | ", require, "the error spans more than one line")
+
+
+CONTACTS = {
+    "mvndiffc": 0.17, "mvpdiffc": 0.17, "mvpsubdiffcont": 0.17, "mvnsubdiffcont": 0.17,
+    "polycont": 0.17, "viali": 0.17, "via1": 0.26, "via2": 0.28, "via3": 0.32,
+}
+
+
+def components(rects):
+    """Groups of rectangles that touch or overlap, as lists."""
+    groups = []
+    for rect in rects:
+        joined = [group for group in groups
+                  if any(rect[0] <= o[2] and o[0] <= rect[2] and rect[1] <= o[3] and o[1] <= rect[3] for o in group)]
+        merged = [rect] + [r for group in joined for r in group]
+        groups = [group for group in groups if group not in joined] + [merged]
+    return groups
+
+
+def contact_faults(path, micron):
+    """Contact shapes of a saved layout that are not a rectangle exactly one
+    contact wide, as (layer, bbox in um, width in um).  A poly contact is a
+    square or a bar at least two contacts long, so a dummy's contact drawn a
+    step too wide is found as well."""
+    faults = []
+    for layer, size in CONTACTS.items():
+        one = round(size * micron)
+        for group in components(read_mag(path).get(layer, [])):
+            bbox = (min(r[0] for r in group), min(r[1] for r in group),
+                    max(r[2] for r in group), max(r[3] for r in group))
+            sides = sorted((bbox[2] - bbox[0], bbox[3] - bbox[1]))
+            whole = union_area(group) == sides[0] * sides[1]
+            square = layer != "polycont" or sides[1] == one or sides[1] >= 2 * one
+            if not whole or sides[0] != one or not square:
+                faults.append((layer, tuple(v / micron for v in bbox), sides[0] / micron))
+    return faults
+
+
+def hvi_hints(path):
+    """Values of the MASKHINTS_HVI line of a saved layout, or None."""
+    for line in path.read_text().splitlines():
+        if line.startswith("string MASKHINTS_HVI"):
+            return [int(value) for value in line.split()[2:]]
+    return None
+
+
+class OddSteps(unittest.TestCase):
+    """Every generator at an odd number of 5 nm steps in length and ring width."""
+
+    CELLS = ["mos_n", "mos_p", "mos_n_bare", "tgate", "mirror_n", "mirror_p",
+             "diffpair_n", "diffpair_p", "ring_p", "ring_n", "mimarray"]
+    P_RINGS = ["mos_n", "tgate", "mirror_n", "diffpair_n", "ring_p", "mimarray", "mos_n_bare"]
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out = Path(tempfile.mkdtemp(prefix="drogue-test-"))
+        process = magic(CASES / "odd_steps.tcl", cls.out, {"LIB": str(LIB), "OUT": str(cls.out)})
+        lines = tagged(process, "odd_steps:")
+        if "done" not in lines:
+            shutil.rmtree(cls.out, ignore_errors=True)
+            raise AssertionError(f"odd_steps.tcl did not finish:\n{process.stdout[-2000:]}\n{process.stderr[-2000:]}")
+        cls.micron = int(next(line.split()[1] for line in lines if line.startswith("micron")))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.out, ignore_errors=True)
+
+    def test_every_contact_is_exactly_one_contact_wide(self):
+        for cell in self.CELLS:
+            with self.subTest(cell):
+                path = self.out / f"{cell}.mag"
+                self.assertTrue(read_mag(path).get("polycont") or cell.startswith(("ring", "mim")), "no poly contact drawn")
+                self.assertEqual(contact_faults(path, self.micron), [])
+
+    def test_thick_oxide_hint_is_saved(self):
+        for cell in self.CELLS:
+            with self.subTest(cell):
+                values = hvi_hints(self.out / f"{cell}.mag")
+                if cell not in self.P_RINGS:
+                    self.assertIsNone(values)
+                    continue
+                self.assertTrue(values, "no HVI hint in the saved layout")
+                self.assertEqual(len(values) % 4, 0)
+                for x1, y1, x2, y2 in zip(*[iter(values)] * 4):
+                    self.assertLess(x1, x2)
+                    self.assertLess(y1, y2)
+
+
+class ContactCheck(unittest.TestCase):
+    """The contact-width reading of the odd-step test, on drawn cases."""
+
+    MICRON = 200
+
+    def layout(self, body):
+        folder = Path(tempfile.mkdtemp(prefix="drogue-test-"))
+        self.addCleanup(shutil.rmtree, folder, ignore_errors=True)
+        path = folder / "case.mag"
+        path.write_text("magic\ntech sky130A\nmagscale 1 2\n" + body + "<< end >>\n")
+        return path
+
+    def test_contact_of_one_width_passes(self):
+        path = self.layout("<< polycont >>\nrect 0 0 34 34\nrect 100 0 300 34\n")
+        self.assertEqual(contact_faults(path, self.MICRON), [])
+
+    def test_contact_a_step_narrow_or_wide_fails(self):
+        for width in (33, 35):
+            with self.subTest(width=width):
+                path = self.layout(f"<< polycont >>\nrect 0 0 {width} 34\n<< viali >>\nrect 0 0 34 34\n")
+                self.assertEqual(contact_faults(path, self.MICRON),
+                                 [("polycont", (0, 0, width / 200, 0.17), min(width, 34) / 200)])
+
+    def test_contact_of_two_touching_pieces_fails(self):
+        path = self.layout("<< mvndiffc >>\nrect 0 0 34 100\nrect 34 50 68 100\n")
+        self.assertEqual(len(contact_faults(path, self.MICRON)), 1)
+
+    def test_garbled_rectangle_fails(self):
+        path = self.layout("<< polycont >>\nrect 0 0 34 x\n")
+        with self.assertRaises(ValueError):
+            contact_faults(path, self.MICRON)
+
+    def test_missing_layout_fails(self):
+        with self.assertRaises(FileNotFoundError):
+            contact_faults(Path(tempfile.gettempdir()) / "drogue-no-such-layout.mag", self.MICRON)
+
+
+class Names(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out = Path(tempfile.mkdtemp(prefix="drogue-test-"))
+        process = magic(CASES / "names.tcl", cls.out, {"LIB": str(LIB), "OUT": str(cls.out)})
+        if "done" not in tagged(process, "names:"):
+            shutil.rmtree(cls.out, ignore_errors=True)
+            raise AssertionError(f"names.tcl did not finish:\n{process.stdout[-2000:]}\n{process.stderr[-2000:]}")
+        cls.lines = process.stdout.splitlines()
+        cls.results = {}
+        for line in tagged(process, "names "):
+            label, _, failed = line.partition(": failed ")
+            cls.results[label] = [failed == "1"]
+        for line in tagged(process, "message "):
+            label, _, message = line.partition(": ")
+            cls.results[label].append(message)
+        cls.micron = int(next(line.split()[1] for line in cls.lines if line.startswith("micron ")))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.out, ignore_errors=True)
+
+    def value(self, key):
+        return next(line.split(": ", 1)[1] for line in self.lines if line.startswith(key + ": "))
+
+    def test_name_in_use_is_refused_and_kept(self):
+        failed, message = self.results["again"]
+        self.assertTrue(failed)
+        self.assertEqual(message, "drogue::diffpair: -name dup is in use; give -replace 1 to draw it anew")
+        self.assertEqual(self.value("ports again").split(), ["D", "G", "S", "B"])
+
+    def test_replace_draws_anew(self):
+        self.assertEqual(self.results["replaced"], [False, "dup"])
+        self.assertEqual(self.value("ports replaced").split(), ["DA", "DB", "GA", "GB", "S", "B"])
+
+    def test_placed_cell_is_never_drawn_over(self):
+        failed, message = self.results["placed_again"]
+        self.assertTrue(failed)
+        self.assertEqual(message, "drogue::diffpair: -name held is placed in another cell and cannot be replaced")
+        labels = [line.split()[-1] for line in (self.out / "held.mag").read_text().splitlines() if line.startswith("rlabel")]
+        self.assertEqual(labels, ["D", "G", "S", "B"])
+        self.assertNotIn("mvndiff", [layer for layer in read_mag(self.out / "held.mag") if layer.startswith("mvp")])
+
+    def test_leading_zeros_are_decimal(self):
+        ring = round(0.3 * self.micron)
+        for label, side in (("ten", 10), ("eight", 8), ("half", 0.5)):
+            with self.subTest(label):
+                self.assertFalse(self.results[f"zeros_{label}"][0], self.results[f"zeros_{label}"])
+                edge = round(side * self.micron)
+                self.assertEqual(self.value(f"bbox zeros_{label}").split(),
+                                 [str(-ring), str(-ring), str(edge + ring), str(edge + ring)])
+        for label, width in (("ten", 10), ("eight", 8)):
+            with self.subTest(f"width_{label}"):
+                self.assertFalse(self.results[f"width_{label}"][0], self.results[f"width_{label}"])
+                heights = {r[3] - r[1] for r in read_mag(self.out / f"width_{label}.mag")["mvnmos"]}
+                self.assertEqual(heights, {round(width / 2 * self.micron)})
 
 
 class SignedOffLayouts(unittest.TestCase):

@@ -97,7 +97,7 @@ namespace eval check_rings {
                 {^labels/rlabel \S+( s)?( -?[0-9]+){4} [0-9]+ \S.*$} -
                 {^labels/flabel \S+( s)?( -?[0-9]+){4} [0-9]+ \S+ [0-9]+ -?[0-9]+ -?[0-9]+ -?[0-9]+ \S.*$} -
                 {^labels/port [0-9]+ [nsewc]+( \S+)*$} -
-                {^properties/string \S+ .*$} -
+                {^properties/string \S+( .*)?$} -
                 {^use/transform( -?[0-9]+){6}$} -
                 {^use/box( -?[0-9]+){4}$} -
                 {^use/array( -?[0-9]+){6}$} {}

@@ -16,6 +16,7 @@ namespace eval drogue {
             {-ring flag 1}
             {-ringwidth size 0.4}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
         if {${-w} == 0 && (${-wa} == 0 || ${-wb} == 0)} {
@@ -41,7 +42,7 @@ namespace eval drogue {
         if {${-name} eq "auto"} {
             set -name diffpair_cc_${-type}_wa[tag ${-wa}]_wb[tag ${-wb}]_l[tag ${-l}]_nf${-nf}
         }
-        newcell ${-name}
+        newcell drogue::diffpair ${-name} ${-replace}
 
         set acount [expr {${-nf} / 2}]
         set bcount [expr {int(round($bfingers)) / 2}]

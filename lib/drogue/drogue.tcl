@@ -74,6 +74,7 @@ namespace eval drogue {
                 if {![decimal $value]} {
                     error "$caller: $option must be a number in microns, got '$value'"
                 }
+                set value [plain $value]
                 if {$value <= 0} {
                     error "$caller: $option must be greater than zero, got '$value'"
                 }
@@ -107,17 +108,20 @@ namespace eval drogue {
                 if {[llength $value] != 4} {
                     error "$caller: $option must be four numbers {x1 y1 x2 y2}, got '$value'"
                 }
+                set numbers {}
                 foreach number $value {
                     if {![decimal $number]} {
                         error "$caller: $option must be four numbers {x1 y1 x2 y2}, got '$value'"
                     }
+                    set number [plain $number]
                     ongrid $caller $option $number
+                    lappend numbers $number
                 }
-                lassign $value x1 y1 x2 y2
+                lassign $numbers x1 y1 x2 y2
                 if {$x2 <= $x1 || $y2 <= $y1} {
                     error "$caller: $option must have x2 > x1 and y2 > y1, got '$value'"
                 }
-                return $value
+                return $numbers
             }
             *|* {
                 set choices [split $kind |]
@@ -136,6 +140,12 @@ namespace eval drogue {
     # and take Inf and NaN
     proc decimal {value} {
         return [regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+    }
+
+    # a decimal as a double, so that leading zeros do not make it octal
+    proc plain {value} {
+        scan $value %f number
+        return [expr {double($number)}]
     }
 
     # Magic draws on the 5 nm grid, so an off-grid size is refused rather
@@ -157,6 +167,21 @@ namespace eval drogue {
     proc snap {value} {
         set grid [rule grid]
         return [expr {round($value / $grid) * $grid}]
+    }
+
+    # A piece of the given size centred on middle, as {low high}.  The low
+    # edge is snapped down before the size is added, because a centre on a
+    # half step would otherwise have both edges rounded on their own and
+    # the piece come out one step too narrow or too wide.
+    proc span {middle size} {
+        set grid [rule grid]
+        set low [expr {floor(($middle - $size / 2.0) / $grid + 1e-6) * $grid}]
+        return [list $low [expr {$low + $size}]]
+    }
+
+    proc ceiling {value} {
+        set grid [rule grid]
+        return [expr {ceil($value / $grid - 1e-6) * $grid}]
     }
 
     # drawing transform: origin x, origin y, y direction (1 or -1)
@@ -195,14 +220,84 @@ namespace eval drogue {
         port make $index
     }
 
-    proc newcell {name} {
-        # a name already in memory starts empty
+    # A name in use is refused unless the call asks for replacement, and a
+    # cell that Magic will not delete (it is placed in another cell) is
+    # never drawn over.
+    proc newcell {caller name {replace 0}} {
         if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+            if {!$replace} {
+                error "$caller: -name $name is in use; give -replace 1 to draw it anew"
+            }
+            if {[llength [cellname list parents $name]]} {
+                error "$caller: -name $name is placed in another cell and cannot be replaced"
+            }
             cellname delete $name
+            if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+                error "$caller: -name $name is placed in another cell and cannot be replaced"
+            }
         }
+        variable hints
+        unset -nocomplain hints($name)
         cellname create $name
         load $name -silent
         return $name
+    }
+
+    # Thick-oxide areas narrower than 0.84 um are widened by Magic's GDS
+    # output around their centre, which puts their edges on a half step
+    # where the width is an odd number of steps (x.1b).  The box given here
+    # is written as HVI outright, on the grid.
+    proc hvi {x1 y1 x2 y2} {
+        variable hints
+        set cell [cellname list self]
+        lappend hints($cell) {*}[corners $x1 $y1 $x2 $y2]
+        property MASKHINTS_HVI [join [lmap value $hints($cell) {format %.3fum $value}]]
+    }
+
+    # How far the HVI that Magic writes reaches beyond a thick-oxide piece
+    # of the given width: the kit's GDS style grows thick oxide by 0.185 um
+    # and widens a piece narrower than 0.84 um to that width.
+    proc hvi_reach {width} {
+        return [expr {max(0.185, [ceiling [expr {(0.84 - $width) / 2.0}]])}]
+    }
+
+    # internal units per micron
+    proc internal {} {
+        set saved [box values]
+        box values 0 0 1um 1um
+        set micron [lindex [box values] 2]
+        box values {*}$saved
+        return $micron
+    }
+
+    # Saves the cell in the edit window to path (.mag added).  Magic 8.3's
+    # own save writes a mask hint set by the property command as an empty
+    # string, so the hints are written into the file again here.
+    proc write {path} {
+        variable hints
+        set cell [cellname list self]
+        if {[file extension $path] ne ".mag"} {
+            append path .mag
+        }
+        magic::save $path
+        if {![info exists hints($cell)]} {
+            return $path
+        }
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set micron [internal]
+        set values [lmap value $hints($cell) {expr {int(round($value * $micron))}}]
+        set line "string MASKHINTS_HVI [join $values]"
+        if {[regsub -line {^string MASKHINTS_HVI.*$} $text $line text]} {
+        } elseif {[regsub -line {^<< properties >>$} $text "&\n$line" text]} {
+        } elseif {![regsub -line {^<< end >>$} $text "<< properties >>\n$line\n&" text]} {
+            error "drogue::write: $path has no end line"
+        }
+        set file [open $path w]
+        puts -nonewline $file $text
+        close $file
+        return $path
     }
 
     proc mvtype {kind what} {

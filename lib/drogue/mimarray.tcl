@@ -76,6 +76,7 @@ namespace eval drogue {
             {-split count 1}
             {-ringwidth size 0.4}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
         set units [expr {${-rows} * ${-cols}}]
@@ -89,7 +90,7 @@ namespace eval drogue {
         if {${-name} eq "auto"} {
             set -name mimarray_u[tag ${-unit}]_${-rows}x${-cols}_k${-split}
         }
-        newcell ${-name}
+        newcell drogue::mimarray ${-name} ${-replace}
         place 0 0
 
         set unit ${-unit}
@@ -238,9 +239,12 @@ namespace eval drogue {
             rect metal2 $x1 [expr {-$band2}] $x2 [expr {$yend + $band2}]
         }
         set via1 [rule via1.size]
-        set side [expr {($width - $via1) / 2.0}]
-        foreach x [list [expr {-$band2 - $width + $side}] [expr {$xend + $band2 + $side}]] {
-            rect via1 $x [expr {-$band2 + $side}] [expr {$x + $via1}] [expr {$yend + $band2 - $side}]
+        set half [expr {$width / 2.0}]
+        lassign [span [expr {-$band2 + $half}] $via1] bottom
+        lassign [span [expr {$yend + $band2 - $half}] $via1] - top
+        foreach middle [list [expr {-$band2 - $half}] [expr {$xend + $band2 + $half}]] {
+            lassign [span $middle $via1] x1 x2
+            rect via1 $x1 $bottom $x2 $top
         }
 
         # ports in schematic order: TOP1 BOT1 TOP2 BOT2 ... B
@@ -299,8 +303,8 @@ namespace eval drogue {
 
     # square contact of the given size in the middle of a box
     proc centred {x1 y1 x2 y2 size} {
-        set cx [expr {($x1 + $x2 - $size) / 2.0}]
-        set cy [expr {($y1 + $y2 - $size) / 2.0}]
-        return [list $cx $cy [expr {$cx + $size}] [expr {$cy + $size}]]
+        lassign [span [expr {($x1 + $x2) / 2.0}] $size] cx1 cx2
+        lassign [span [expr {($y1 + $y2) / 2.0}] $size] cy1 cy2
+        return [list $cx1 $cy1 $cx2 $cy2]
     }
 }

@@ -14,6 +14,7 @@ namespace eval drogue {
             {-ring flag 1}
             {-ringwidth size 0.4}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
         if {${-nf} % 2} {
@@ -25,7 +26,7 @@ namespace eval drogue {
         if {${-name} eq "auto"} {
             set -name mirror_${-style}_${-type}_w[tag ${-w}]_l[tag ${-l}]_nf${-nf}_r${-ratio}
         }
-        newcell ${-name}
+        newcell drogue::mirror ${-name} ${-replace}
 
         set acount [expr {${-nf} / 2}]
         set bcount [expr {${-ratio} * $acount}]
@@ -57,6 +58,8 @@ namespace eval drogue {
             pin B metal1 $index $ox1 $oy1 $ox2 [lindex $box 1]
         } elseif {$type eq "p"} {
             rect nwell {*}[grow $extent [rule nwell.pdiff.enc]]
+        } else {
+            hvi {*}[grow $extent [hvi_reach 0]]
         }
     }
 }

@@ -75,22 +75,26 @@ namespace eval drogue {
                 continue
             }
 
-            # dummy gate contacted inside the strap of its neighbour's net
+            # Dummy gate contacted inside the strap of its neighbour's net.
+            # The li patch also reaches away from the diffusion, which keeps
+            # it above li.6's minimum area.
             set net [lindex $nets [expr {$gate < $dummies ? $gate : $gate + 1}]]
-            set mid [expr {($x + $xr) / 2.0}]
-            set cx1 [expr {$mid - $contact / 2.0}]
-            set cx2 [expr {$mid + $contact / 2.0}]
+            lassign [span [expr {($x + $xr) / 2.0}] $contact] cx1 cx2
             if {$net eq "S"} {
                 set cy2 [expr {$stop - $enc1}]
                 set cy1 [expr {$cy2 - $contact}]
                 rect poly $x [expr {$cy1 - [rule licon.poly.enc]}] $xr [expr {$finger + $endcap}]
+                set ly1 [expr {$cy1 - $liext}]
+                set ly2 $cy2
             } else {
                 set cy1 [expr {$dbottom + $enc1}]
                 set cy2 [expr {$cy1 + $contact}]
                 rect poly $x [expr {-$endcap}] $xr [expr {$cy2 + [rule licon.poly.enc]}]
+                set ly1 $cy1
+                set ly2 [expr {$cy2 + $liext}]
             }
             rect pc $cx1 $cy1 $cx2 $cy2
-            rect locali [expr {$cx1 - $liext}] $cy1 [expr {$cx2 + $liext}] $cy2
+            rect locali [expr {$cx1 - $liext}] $ly1 [expr {$cx2 + $liext}] $ly2
             rect mcon $cx1 $cy1 $cx2 $cy2
         }
 
@@ -139,6 +143,7 @@ namespace eval drogue {
             {-ring flag 1}
             {-ringwidth size 0.4}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
         ongrid drogue::mos "-w / -nf (finger width)" [expr {${-w} / ${-nf}}]
@@ -146,7 +151,7 @@ namespace eval drogue {
         if {${-name} eq "auto"} {
             set -name mos_${-type}_w[tag ${-w}]_l[tag ${-l}]_nf${-nf}
         }
-        newcell ${-name}
+        newcell drogue::mos ${-name} ${-replace}
         place 0 0
         set geometry [draw_mos ${-type} ${-w} ${-l} ${-nf} ${-dummies}]
 
@@ -167,6 +172,8 @@ namespace eval drogue {
         } elseif {${-type} eq "p"} {
             set enclosure [rule nwell.pdiff.enc]
             rect nwell {*}[grow [dict get $geometry diff] $enclosure]
+        } else {
+            hvi {*}[grow [dict get $geometry extent] [hvi_reach 0]]
         }
         return ${-name}
     }

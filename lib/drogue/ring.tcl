@@ -13,7 +13,6 @@ namespace eval drogue {
         set tapc [taptype $kind tapc]
         set contact [rule licon.size]
         set endcap [rule licon.tap.enc1]
-        set side [expr {($width - $contact) / 2.0}]
 
         # tap, li and met1 sides
         foreach layer [list $tap locali metal1] {
@@ -23,18 +22,24 @@ namespace eval drogue {
             rect $layer $x2 $y1 $ox2 $y2
         }
 
-        # contact strips, the vertical ones kept clear of the horizontal ones
+        # contact strips on the middle of each side, the vertical ones kept
+        # clear of the horizontal ones
+        set half [expr {$width / 2.0}]
+        lassign [span [expr {$oy1 + $half}] $contact] bottom1 bottom2
+        lassign [span [expr {$y2 + $half}] $contact] top1 top2
+        lassign [span [expr {$ox1 + $half}] $contact] left1 left2
+        lassign [span [expr {$x2 + $half}] $contact] right1 right2
         set cx1 [expr {$ox1 + $endcap}]
         set cx2 [expr {$ox2 - $endcap}]
         set space [expr {max([rule licon.space], [rule mcon.space])}]
-        set low [expr {$oy1 + $side + $contact + $space}]
-        set high [expr {$oy2 - $side - $contact - $space}]
+        set low [expr {$bottom2 + $space}]
+        set high [expr {$top1 - $space}]
         foreach layer [list $tapc mcon] {
-            rect $layer $cx1 [expr {$oy1 + $side}] $cx2 [expr {$y1 - $side}]
-            rect $layer $cx1 [expr {$y2 + $side}] $cx2 [expr {$oy2 - $side}]
+            rect $layer $cx1 $bottom1 $cx2 $bottom2
+            rect $layer $cx1 $top1 $cx2 $top2
             if {$high > $low} {
-                rect $layer [expr {$ox1 + $side}] $low [expr {$x1 - $side}] $high
-                rect $layer [expr {$x2 + $side}] $low [expr {$ox2 - $side}] $high
+                rect $layer $left1 $low $left2 $high
+                rect $layer $right1 $low $right2 $high
             }
         }
 
@@ -42,6 +47,8 @@ namespace eval drogue {
             set enclosure [rule nwell.ntap.enc]
             rect nwell [expr {$ox1 - $enclosure}] [expr {$oy1 - $enclosure}] \
                 [expr {$ox2 + $enclosure}] [expr {$oy2 + $enclosure}]
+        } else {
+            hvi {*}[grow [list $ox1 $oy1 $ox2 $oy2] [hvi_reach $width]]
         }
         return [list $ox1 $oy1 $ox2 $oy2]
     }
@@ -53,6 +60,7 @@ namespace eval drogue {
             {-width size {}}
             {-net name B}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
 
@@ -60,7 +68,7 @@ namespace eval drogue {
             lassign ${-box} x1 y1 x2 y2
             set -name ring_${-kind}_[tag [expr {$x2 - $x1}]]x[tag [expr {$y2 - $y1}]]_w[tag ${-width}]
         }
-        newcell ${-name}
+        newcell drogue::ring ${-name} ${-replace}
         place 0 0
         set outer [draw_ring ${-kind} ${-box} ${-width}]
         lassign $outer ox1 oy1 ox2 oy2

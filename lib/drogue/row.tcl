@@ -135,9 +135,7 @@ namespace eval drogue {
             } elseif {$owner eq "A" || !$twodrains} {
                 rect metal1 [expr {$x - $enc}] 0 [expr {$xr + $enc}] $abottom
             } else {
-                set middle [expr {($x + $xr) / 2.0}]
-                set px1 [expr {$middle - $pad / 2.0}]
-                set px2 [expr {$middle + $pad / 2.0}]
+                lassign [span [expr {($x + $xr) / 2.0}] $pad] px1 px2
                 rect metal1 [expr {$x - $enc}] 0 [expr {$xr + $enc}] $finger
                 rect metal1 $px1 $finger $px2 [expr {$finger + $pad}]
                 rect via1 [expr {$px1 + $viaenc}] [expr {$finger + $viaenc}] \
@@ -172,15 +170,13 @@ namespace eval drogue {
                 continue
             }
 
-            # dummy gate contacted inside the source strap
-            set middle [expr {($x + $xr) / 2.0}]
-            set cx1 [expr {$middle - $contact / 2.0}]
-            set cx2 [expr {$middle + $contact / 2.0}]
+            # dummy gate contacted inside the source strap, li as in draw_mos
+            lassign [span [expr {($x + $xr) / 2.0}] $contact] cx1 cx2
             set cy2 [expr {$stop - $enc1}]
             set cy1 [expr {$cy2 - $contact}]
             rect poly $x [expr {$cy1 - [rule licon.poly.enc]}] $xr [expr {$finger + $endcap}]
             rect pc $cx1 $cy1 $cx2 $cy2
-            rect locali [expr {$cx1 - $liext}] $cy1 [expr {$cx2 + $liext}] $cy2
+            rect locali [expr {$cx1 - $liext}] [expr {$cy1 - $liext}] [expr {$cx2 + $liext}] $cy2
             rect mcon $cx1 $cy1 $cx2 $cy2
         }
 

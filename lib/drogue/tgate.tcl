@@ -13,6 +13,7 @@ namespace eval drogue {
             {-dummies whole 1}
             {-ringwidth size 0.4}
             {-name name auto}
+            {-replace flag 0}
         } $args]
         dict with options {}
         ongrid drogue::tgate "-wn / -nf (finger width)" [expr {${-wn} / ${-nf}}]
@@ -21,7 +22,7 @@ namespace eval drogue {
         if {${-name} eq "auto"} {
             set -name tgate_wn[tag ${-wn}]_wp[tag ${-wp}]_l[tag ${-l}]_nf${-nf}
         }
-        newcell ${-name}
+        newcell drogue::tgate ${-name} ${-replace}
         set clearance [ring_clearance]
         set width ${-ringwidth}
 
@@ -41,6 +42,13 @@ namespace eval drogue {
         set pbox [flip_box [grow [dict get $prow extent] $clearance] $originy]
         place 0 0
         set pouter [draw_ring n $pbox $width]
+
+        # one HVI over both rings, so that the p ring's never stops short of
+        # the n-well
+        set low [grow $nouter [hvi_reach $width]]
+        set high [grow $pouter [rule nwell.ntap.enc]]
+        hvi [expr {min([lindex $low 0], [lindex $high 0])}] [lindex $low 1] \
+            [expr {max([lindex $low 2], [lindex $high 2])}] [lindex $high 3]
 
         # met2 lines between the rows
         set nstraps [dict create A [dict get $nrow S] B [dict get $nrow D]]

@@ -26,7 +26,7 @@ foreach {name command} {
     thin_ring_n {drogue::ring -kind n -box {0 0 2 2} -width 0.2}
 } {
     {*}$command -name $name
-    save [file join $out $name.mag]
+    drogue::write [file join $out $name.mag]
     puts "below_rule: saved $name"
 }
 puts "below_rule: done"

@@ -13,7 +13,7 @@ proc extent {} {
 }
 
 proc write {name} {
-    save [file join $::out $name.mag]
+    drogue::write [file join $::out $name.mag]
     puts "cases: wrote $name"
 }
 
@@ -34,13 +34,13 @@ drogue::draw_ring p [drogue::grow [extent] [drogue::rule ptap.nwell.space]] 0.4
 write pmos_in_p_ring
 
 # capacitors
-drogue::newcell mim_in_p_ring
+drogue::newcell test mim_in_p_ring 1
 drogue::place 0 0
 drogue::rect mimcap 0 0 4 4
 drogue::draw_ring p {-1 -1 5 5} 0.4
 write mim_in_p_ring
 
-drogue::newcell mim_bare
+drogue::newcell test mim_bare 1
 drogue::place 0 0
 drogue::rect mimcap 0 0 4 4
 write mim_bare
@@ -53,14 +53,14 @@ write ringed_p
 drogue::tgate -wn 2 -wp 4 -l 0.5 -nf 2 -name ringed_tgate
 write ringed_tgate
 
-drogue::newcell ringed_instances
+drogue::newcell test ringed_instances 1
 foreach {cell x} {ringed_n 0 ringed_p 10 ringed_tgate 20} {
     box values ${x}um 0 ${x}um 0
     getcell $cell
 }
 write ringed_instances
 
-drogue::newcell arrayed_instance
+drogue::newcell test arrayed_instance 1
 box values 0 0 0 0
 getcell ringed_n
 select cell ringed_n_0
@@ -68,12 +68,12 @@ array 2 2
 select clear
 write arrayed_instance
 
-drogue::newcell bare_instance
+drogue::newcell test bare_instance 1
 box values 0 0 0 0
 getcell nmos_bare
 write bare_instance
 
-drogue::newcell instance_in_ring
+drogue::newcell test instance_in_ring 1
 box values 0 0 0 0
 getcell nmos_bare
 drogue::place 0 0
