@@ -23,7 +23,7 @@ NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.s
 .PHONY: check-rings check-rings-all
 .PHONY: sizing
 
-all: netlist layout signoff doc
+all: netlist layout signoff
 
 netlist: $(NETLISTS)
 
@@ -45,7 +45,8 @@ signoff: netlist layout
 	    tail -n 1 build/logs/signoff-$$config.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-# the table names the commit of the run, so regenerate it on a clean tree
+# rewrites a tracked document from the last run, which it names with its commit;
+# run it on a clean tree after make signoff
 doc:
 	python3 benches/ron_table.py build/signoff/primitives/spec/ron doc/tgate_ron.md
 

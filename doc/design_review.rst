@@ -330,3 +330,44 @@ in the row.
        each channel is next.
      - ``mimarray_m_ratio`` in ``signoff/primitives.toml``
      - listed as unmet
+   * - B7
+     - A random draw of 72 legal generator calls drew 10 unclean cells. At a
+       gate length of an odd number of 5 nm steps, a dummy's poly contact
+       was centred on the gate and its two edges were rounded on their own,
+       so it came out 0.165 or 0.175 um wide. Its li patch sat exactly at
+       li.6's minimum area, and a 0.165 um contact held no licon in the GDS,
+       so the dummy's gate floated (an extra pfet in LVS). Ring contact
+       strips, the MiM array's via1 strips and its centred vias had the same
+       half-step rounding at odd ring widths.
+     - Every centred piece snaps its low edge first and adds its size
+       (``drogue::span``). The dummy's li patch reaches 0.08 um away from
+       the diffusion, 0.0825 um2 against 0.0561 um2.
+     - The ten calls as the cells odd_* in ``signoff/primitives.toml``, and
+       ``OddSteps`` in ``tests/test_generators.py`` (every contact of every
+       generator at odd steps is one contact wide).
+     - fixed
+   * - B8
+     - The kit's GDS output grows thick oxide by 0.185 um and widens a
+       piece narrower than 0.84 um about its middle. A p+ ring side narrower
+       than 0.47 um, or an nfet row with a narrow finger, is such a piece,
+       and at an odd number of steps its HVI edges fall on a half step
+       (x.1b). Magic 8.3.629 keeps a mask hint set by ``property`` for the
+       session only and saves it as an empty string.
+     - Each p+ ring, and an nfet row drawn without a ring, carries an HVI
+       mask hint that covers all the thick oxide the GDS output would draw,
+       on the grid. ``drogue::write`` saves the cell and writes the hint
+       back into the file. A cell saved with plain ``save`` loses the hint,
+       which the README states.
+     - odd_tgate and odd_mirror_inter_n in ``signoff/primitives.toml``
+       (DRC), and the hint test in ``tests/test_generators.py``.
+     - fixed; plain ``save`` remains a weakness
+   * - B9
+     - A name in use was painted over: a cell placed in a parent could not
+       be deleted, so the next generator drew into it and returned without
+       an error. ``-w 010`` was read as octal (8 um) and ``-w 08`` ended in
+       a raw Tcl error.
+     - A name in use is refused unless ``-replace 1`` is given, and a
+       placed cell is refused even then, before anything is drawn. Sizes
+       and box corners are read as decimals.
+     - ``Names`` in ``tests/test_generators.py``
+     - fixed

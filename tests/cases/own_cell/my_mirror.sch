@@ -1,0 +1,11 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {mirror_n.sym} 0 0 0 0 {name=x1 wa=6 wb=18 l=1.5 nfa=6 nfb=18}
+C {iopin.sym} -40 -60 0 1 {name=p1 lab=IN}
+C {iopin.sym} 40 -60 0 0 {name=p2 lab=OUT}
+C {iopin.sym} 0 60 0 0 {name=p3 lab=S}
+C {iopin.sym} 80 0 0 0 {name=p4 lab=B}

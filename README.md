@@ -14,12 +14,12 @@ Converter with Multi SHA Structure*.
 
 | Procedure | Draws | Arguments (um) |
 |---|---|---|
-| `drogue::mos` | a row of nfet or pfet fingers with shared diffusion, sources strapped below, drains above, gates joined under the source strap, dummies at both ends, in its own ring | `-type n\|p -w -l -nf -dummies -ring -ringwidth -name` |
-| `drogue::ring` | a closed p+ tap ring in the substrate or n+ tap ring in an n-well, contacted to met1 all round | `-kind p\|n -box {x1 y1 x2 y2} -width -net -name` |
-| `drogue::tgate` | a CMOS transmission gate, nfet in a p+ ring below the pfet in its n-well ring, joined by met2 | `-wn -wp -l -nf -dummies -ringwidth -name` |
-| `drogue::mirror` | a 1:ratio current mirror, interdigitated in one row (`-style inter`) or common-centroid in two rows (`-style cc`), dummies at both ends, in its own ring | `-style inter\|cc -type n\|p -w -l -nf -ratio -dummies -ring -ringwidth -name` |
-| `drogue::diffpair` | a common-centroid differential pair in two rows (ABBA over BAAB), dummies at both ends, tail strapped on both rows, in its own ring | `-type n\|p -w` (or `-wa -wb`) `-l -nf -dummies -ring -ringwidth -name` |
-| `drogue::mimarray` | a rows x cols array of square sky130_fd_pr__cap_mim_m3_1 units split into `-split` common-centroid capacitors, top plates on met4 tracks to met3 buses above, bottom plates on met3 tracks to met2 buses below, a ring of dummy units tied to B, in a p+ ring | `-unit -rows -cols -split -ringwidth -name` |
+| `drogue::mos` | a row of nfet or pfet fingers with shared diffusion, sources strapped below, drains above, gates joined under the source strap, dummies at both ends, in its own ring | `-type n\|p -w -l -nf -dummies -ring -ringwidth -name -replace` |
+| `drogue::ring` | a closed p+ tap ring in the substrate or n+ tap ring in an n-well, contacted to met1 all round | `-kind p\|n -box {x1 y1 x2 y2} -width -net -name -replace` |
+| `drogue::tgate` | a CMOS transmission gate, nfet in a p+ ring below the pfet in its n-well ring, joined by met2 | `-wn -wp -l -nf -dummies -ringwidth -name -replace` |
+| `drogue::mirror` | a 1:ratio current mirror, interdigitated in one row (`-style inter`) or common-centroid in two rows (`-style cc`), dummies at both ends, in its own ring | `-style inter\|cc -type n\|p -w -l -nf -ratio -dummies -ring -ringwidth -name -replace` |
+| `drogue::diffpair` | a common-centroid differential pair in two rows (ABBA over BAAB), dummies at both ends, tail strapped on both rows, in its own ring | `-type n\|p -w` (or `-wa -wb`) `-l -nf -dummies -ring -ringwidth -name -replace` |
+| `drogue::mimarray` | a rows x cols array of square sky130_fd_pr__cap_mim_m3_1 units split into `-split` common-centroid capacitors, top plates on met4 tracks to met3 buses above, bottom plates on met3 tracks to met2 buses below, a ring of dummy units tied to B, in a p+ ring | `-unit -rows -cols -split -ringwidth -name -replace` |
 
 `-w`, `-wn` and `-wp` are total widths, split evenly over the fingers. In a
 mirror `-w` and `-nf` belong to the diode-connected device and the output
@@ -31,12 +31,30 @@ argument. It does not clamp to the rules, so a size below a rule is drawn as
 asked and fails DRC. The rule values live in `lib/drogue/rules_5v0.tcl`,
 each with the name of the kit rule it comes from.
 
+Every size in microns, every corner of `-box` and every finger width
+(`-w / -nf`) must lie on the 5 nm grid. A value off the grid is refused, for
+example `drogue::mos: -l must be a multiple of 0.005 um, got '0.452'` or
+`drogue::mos: -w / -nf (finger width) must be a multiple of 0.005 um, got
+'0.6666666666666666'`. Sizes are read as decimals, so `-w 010` draws 10 um.
+Counts (`-nf`, `-ratio`, `-dummies`, `-rows`, `-cols`, `-split`) must be
+written without leading zeros. Any legal call, at or above every rule and
+on the grid, draws a cell that is clean in DRC and LVS. The ten calls in
+`tests/cases/legal_calls.tcl` once drew unclean cells and are signed off as
+the cells odd_* of `signoff/primitives.toml`.
+
+A generator refuses a `-name` that is already a cell in Magic, with
+`drogue::mos: -name dup is in use; give -replace 1 to draw it anew`. With
+`-replace 1` the old cell is deleted and drawn anew, unless it is placed in
+another cell, in which case the call is refused and the old cell is left as
+it was.
+
 In Magic, started with the kit's rc file:
 
 ```tcl
 lappend auto_path /path/to/drogue-cells/lib
 package require drogue
 drogue::tgate -wn 75 -wp 150 -l 0.5 -nf 15 -name tgate_l
+drogue::write tgate_l.mag
 ```
 
 Each signed-off size has an xschem schematic that places the primitive's
@@ -53,6 +71,102 @@ mismatch in simulation as it does in the extracted netlist. The port order is:
 | diff pair | DA DB GA GB S B |
 | ring | B |
 | MiM array | TOP BOT B with one capacitor, TOP1 BOT1 TOP2 BOT2 ... B with more |
+
+## Use in a designer's own work
+
+Magic is started with the kit's rc file, the package is loaded and a
+generator is called as shown above. A generator does not save. Save its
+cell with `drogue::write PATH`, which calls Magic's `save` and then writes
+back the cell's HVI mask hint. Each p+ ring (and an nfet row drawn with
+`-ring 0`) carries a hint that covers the thick oxide on the grid, because
+the kit's GDS output would otherwise widen a ring side narrower than
+0.84 um about its middle and put HVI edges on a half step (x.1b). Magic
+8.3.629 keeps a hint set by its `property` command for the session only and
+saves it as an empty string, so a cell saved with plain `save` fails x.1b
+wherever a ring width is an odd number of steps below 0.47 um.
+
+The symbols are put on xschem's path by one line after the kit's own rc
+file, in the designer's `xschemrc`:
+
+```tcl
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :/path/to/drogue-cells/xschem
+```
+
+Without the second line xschem writes a netlist in which every drogue
+instance is missing. A schematic places the symbol with the numbers of the
+generator call:
+
+| Symbol | Parameters | Generator arguments |
+|---|---|---|
+| mos_n, mos_p | `w l nf` | `-w w -l l -nf nf` |
+| tgate | `wn wp l nf` | `-wn wn -wp wp -l l -nf nf` |
+| mirror_n, mirror_p | `wa wb l nfa nfb` | `-w wa -l l -nf nfa -ratio R` with `wb` = R `wa` and `nfb` = R `nfa` |
+| diffpair_n, diffpair_p | `wa wb l nf` | `-wa wa -wb wb -l l -nf nf`, or `-w wa` when `wa` = `wb` |
+| mimarray | `unit` | `-unit unit`, one symbol for each active unit, with its plates on the capacitor's TOP and BOT |
+| ring_p, ring_n | none | the ring holds no device |
+
+Dummies and rings do not appear in the schematic. The dummies are shorted
+in the layout, and sign-off's LVS drops shorted devices, whereas netgen run
+with the kit's setup alone reports them as extra devices.
+
+A cell of the designer's own is signed off with the machine's `signoff`
+command, which runs DRC, LVS and extraction and simulates the extracted
+netlist. The smallest configuration names the cell, its layout and its
+schematic netlist, the three corners and one row measured by a testbench:
+
+```toml
+name = "my_mirror"
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 3.0
+temp = 125
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 3.6
+temp = -40
+res = "low"
+cap = "low"
+
+[library]
+cells = ["my_mirror"]
+layout = "{cell}.mag"
+schematic = "{cell}.spice"
+
+[[bench]]
+name = "ratio"
+deck = "tb_my_mirror.spice"
+
+[[spec]]
+name = "ratio"
+figure = "ratio.ratio_err_pct"
+min = -1
+max = 1
+unit = "%"
+cell = "my_mirror"
+```
+
+The whole example is in `tests/cases/own_cell/`: the Magic script that
+draws `my_mirror` (a common-centroid 1:3 NMOS mirror, 6 um / 1.5 um in
+6 fingers), its schematic and symbol, and the testbench `tb_my_mirror.sch`
+(xschem netlists it without `lvs_netlist`, and its ngspice control block
+sits in a code symbol). `tests/test_own_cell.py` draws it, netlists it
+with the rc file above and requires SIGNOFF PASS. A configuration with no
+`[[spec]]` row, or with no row measured by a bench, ends in an error.
 
 ## Op-amp
 
@@ -87,7 +201,8 @@ exists.
 
 | Command | Does |
 |---|---|
-| `make` | writes the netlists (`make netlist`) and layouts (`make layout`) into build/ and runs sign-off on every configuration |
+| `make` | writes the netlists (`make netlist`) and layouts (`make layout`) into build/ and runs sign-off on every configuration; it writes no tracked file |
+| `make doc` | rewrites `doc/tgate_ron.md` from the last primitives run, naming that run's configuration and commit |
 | `make test` | the unit tests, the guard-ring check on every primitive, the ring cells' own net check and `signoff run` on each configuration; this is what CI runs |
 | `make check-rings CELL=name` | the guard-ring enclosure check on one built layout |
 | `make sizing` | reruns the device sweeps and the budget |
