@@ -95,6 +95,10 @@ SIGNED_OFF = {
     "mimarray_s": ["TOP", "BOT", "B"],
     "mimarray_m": ["TOP1", "BOT1", "TOP2", "BOT2", "B"],
     "mimarray_l": ["TOP1", "BOT1", "TOP2", "BOT2", "B"],
+    **{f"odd_mos_p_{index}": ["D", "G", "S", "B"] for index in range(1, 5)},
+    "odd_tgate": ["A", "B", "CLK", "CLKB", "VDD", "VSS"],
+    **{f"odd_mirror_inter_{kind}": ["IN", "OUT", "S", "B"] for kind in "np"},
+    **{name: ["DA", "DB", "GA", "GB", "S", "B"] for name in ("odd_diffpair_n_1", "odd_diffpair_n_2", "odd_diffpair_p")},
 }
 
 
