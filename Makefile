@@ -2,6 +2,7 @@ SHELL = /bin/bash
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+XSCHEM_TB = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 PRIMITIVES = mos_n_s mos_n_m mos_n_l mos_p_s mos_p_m mos_p_l \
              tgate_s tgate_m tgate_l \
@@ -17,7 +18,9 @@ CONFIGS = primitives sha comparator
 
 SHA_CELLS = ota_fcgb cmfb_sc tgate_s1e tgate_s2 tgate_sm mimarray_cs
 
-NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.spice)
+TESTBENCHES = $(patsubst xschem/tb/%.sch,build/netlist/%.spice,$(wildcard xschem/tb/tb_*.sch))
+
+NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.spice) $(TESTBENCHES)
 
 .PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clean
 .PHONY: check-rings check-rings-all
@@ -30,6 +33,12 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/*.sch
 	@mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist $< >build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
+	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
+
+# testbenches are netlisted as top-level decks, without lvs_netlist
+build/netlist/tb_%.spice: xschem/tb/tb_%.sch xschem/*.sym xschem/*.sch
+	@mkdir -p build/netlist
+	$(XSCHEM_TB) -o build/netlist $< >build/netlist/tb_$*.out 2>&1 || { cat build/netlist/tb_$*.out; exit 1; }
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
 
 layout:
