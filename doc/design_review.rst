@@ -326,10 +326,14 @@ in the row.
        at ff, against the project's own limit of +-0.027 %. The two
        capacitors' plates see about 0.06 fF of different wiring coupling.
      - Four layouts were tried (whole columns per capacitor gave -0.132 %
-       and a plain checkerboard -0.319 %). Balancing the track order in
-       each channel is next.
+       and a plain checkerboard -0.319 %). The fifth found the cause: in a
+       channel holding one column's met3 tracks and the next column's met4
+       tracks, the second-nearest pairs couple capacitor 2's plates
+       0.0765 fF more than capacitor 1's, whatever the track order.
+       Neighbouring columns are now mirror images, so each channel holds
+       one metal, and the ratio reads +0.0058 % to +0.0077 %.
      - ``mimarray_m_ratio`` in ``signoff/primitives.toml``
-     - listed as unmet
+     - fixed
    * - B7
      - A random draw of 72 legal generator calls drew 10 unclean cells. At a
        gate length of an odd number of 5 nm steps, a dummy's poly contact

@@ -64,10 +64,11 @@ namespace eval drogue {
         return $result
     }
 
-    # bottom plates leave on met3 tracks in the channel right of each column
-    # and top plates on met4 tracks in the channel left of it, so every
-    # column is wired alike and no met3 comes within capm.11 of another
-    # unit's cap
+    # bottom plates leave on met3 tracks on one side of each column and top
+    # plates on met4 tracks on the other.  Neighbouring columns are mirror
+    # images, so no channel holds both plates' tracks: in such a channel the
+    # second-nearest pairs couple one capacitor's plates more than the
+    # other's whatever the track order.
     proc mimarray {args} {
         set options [parse drogue::mimarray {
             {-unit size {}}
@@ -112,13 +113,30 @@ namespace eval drogue {
         }
         set tracks [expr {$most * $wire + ($most - 1) * $space}]
 
-        # channel: met3 tracks clear of the left column's caps, met4 tracks
-        # clear of the right column's caps and top-plate metal
+        # channel: one met3 group clear of the caps on both sides, or two met4
+        # groups; sized for a met3 and a met4 group, which covers either
         set channel [expr {$clear + $tracks + max($clear, $tracks + $space - $inset)}]
         set gap [expr {max([rule capm.space], $clear + $plate)}]
-        set xstep [expr {$unit + $channel}]
         set ystep [expr {$unit + $gap}]
-        set xend [expr {($cols + 1) * $xstep + $unit}]
+
+        # even columns are drawn in mirror image
+        set mirrored {}
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend mirrored [expr {$c % 2 == 0}]
+        }
+
+        # left edges, dummies included; a channel holding two met3 groups keeps
+        # both clear of either column's caps
+        set paired [expr {2 * ($clear + $tracks) + $space}]
+        set lefts 0
+        for {set j 1} {$j < $cols + 2} {incr j} {
+            set width $channel
+            if {$j > 1 && $j <= $cols && ![lindex $mirrored $j-2] && [lindex $mirrored $j-1]} {
+                set width $paired
+            }
+            lappend lefts [expr {[lindex $lefts end] + $unit + $width}]
+        }
+        set xend [expr {[lindex $lefts end] + $unit}]
         set yend [expr {($rows + 1) * $ystep + $unit}]
 
         # depth of a dummy's outer edge: via3 row, via2 row, met2 band
@@ -136,7 +154,7 @@ namespace eval drogue {
         set edges [dict create]
         for {set i 0} {$i < $rows + 2} {incr i} {
             for {set j 0} {$j < $cols + 2} {incr j} {
-                set x1 [expr {$j * $xstep}]
+                set x1 [lindex $lefts $j]
                 set y1 [expr {$i * $ystep}]
                 set x2 [expr {$x1 + $unit}]
                 set y2 [expr {$y1 + $unit}]
@@ -161,28 +179,35 @@ namespace eval drogue {
         for {set c 0} {$c < $cols} {incr c} {
             set column [lindex $runs $c]
             set count [llength $column]
+            set outward [expr {[lindex $mirrored $c] ? -1 : 1}]
             set order 0
             foreach run $column {
                 lassign $run owner first last
                 lassign [dict get $edges $first,$c] - ylow
-                lassign [dict get $edges $last,$c] x1 - x2 yhigh
+                lassign [dict get $edges $last,$c] left - right yhigh
+                set bottomside [expr {$outward > 0 ? $right : $left}]
+                set topside [expr {$outward > 0 ? $left : $right}]
 
                 # bottom plates: lowest run nearest the column
-                set tx1 [expr {$x2 + $clear + $order * $pitch}]
-                set tx2 [expr {$tx1 + $wire}]
+                set inner [expr {$bottomside + $outward * ($clear + $order * $pitch)}]
+                set outer [expr {$inner + $outward * $wire}]
+                lassign [lsort -real [list $inner $outer]] tx1 tx2
+                lassign [lsort -real [list $bottomside $outer]] strap1 strap2
                 for {set r $first} {$r <= $last} {incr r} {
                     lassign [dict get $edges $r,$c] - uy1 - uy2
-                    rect metal3 $x2 [expr {$uy1 - $plate}] $tx2 [expr {$uy2 + $plate}]
+                    rect metal3 $strap1 [expr {$uy1 - $plate}] $strap2 [expr {$uy2 + $plate}]
                 }
                 dict lappend bottom $owner [list $tx1 $tx2 [expr {$yhigh + $plate}]]
 
                 # top plates: highest run nearest the column
                 set nearest [expr {$count - 1 - $order}]
-                set sx2 [expr {$x1 + $inset - $space - $nearest * $pitch}]
-                set sx1 [expr {$sx2 - $wire}]
+                set inner [expr {$topside - $outward * ($space - $inset + $nearest * $pitch)}]
+                set outer [expr {$inner - $outward * $wire}]
+                lassign [lsort -real [list $inner $outer]] sx1 sx2
+                lassign [lsort -real [list [expr {$topside + $outward * $inset}] $outer]] strap1 strap2
                 for {set r $first} {$r <= $last} {incr r} {
                     lassign [dict get $edges $r,$c] - uy1 - uy2
-                    rect metal4 $sx1 [expr {$uy1 + $inset}] [expr {$x1 + $inset}] [expr {$uy2 - $inset}]
+                    rect metal4 $strap1 [expr {$uy1 + $inset}] $strap2 [expr {$uy2 - $inset}]
                 }
                 dict lappend top $owner [list $sx1 $sx2 [expr {$ylow + $inset}]]
                 incr order

@@ -19,7 +19,7 @@ Converter with Multi SHA Structure*.
 | `drogue::tgate` | a CMOS transmission gate, nfet in a p+ ring below the pfet in its n-well ring, joined by met2 | `-wn -wp -l -nf -dummies -ringwidth -name -replace` |
 | `drogue::mirror` | a 1:ratio current mirror, interdigitated in one row (`-style inter`) or common-centroid in two rows (`-style cc`), dummies at both ends, in its own ring | `-style inter\|cc -type n\|p -w -l -nf -ratio -dummies -ring -ringwidth -name -replace` |
 | `drogue::diffpair` | a common-centroid differential pair in two rows (ABBA over BAAB), dummies at both ends, tail strapped on both rows, in its own ring | `-type n\|p -w` (or `-wa -wb`) `-l -nf -dummies -ring -ringwidth -name -replace` |
-| `drogue::mimarray` | a rows x cols array of square sky130_fd_pr__cap_mim_m3_1 units split into `-split` common-centroid capacitors, top plates on met4 tracks to met3 buses above, bottom plates on met3 tracks to met2 buses below, a ring of dummy units tied to B, in a p+ ring | `-unit -rows -cols -split -ringwidth -name -replace` |
+| `drogue::mimarray` | a rows x cols array of square sky130_fd_pr__cap_mim_m3_1 units split into `-split` common-centroid capacitors, top plates on met4 tracks to met3 buses above, bottom plates on met3 tracks to met2 buses below, neighbouring columns mirrored so that no channel holds both plates' tracks, a ring of dummy units tied to B, in a p+ ring | `-unit -rows -cols -split -ringwidth -name -replace` |
 
 `-w`, `-wn` and `-wp` are total widths, split evenly over the fingers. In a
 mirror `-w` and `-nf` belong to the diode-connected device and the output

@@ -48,8 +48,8 @@ half of that estimate for a nominal row.
 | mirror ratio sigma, p | mirror_cc_p_m | 1.87 % | 2.8 % | 2.25 % |
 | input offset sigma, n | diffpair_cc_n_m | 2.90 mV | 4.3 mV | 2.65 mV |
 | input offset sigma, p | diffpair_cc_p_m | 4.24 mV | 6.3 mV | 4.55 mV |
-| split ratio sigma | mimarray_m | 0.055 % | 0.083 % | 0.047 % |
-| split ratio, nominal | mimarray_m | | +-0.027 % | -0.024 % (tt) to -0.028 % (ff), missed |
+| split ratio sigma | mimarray_m | 0.055 % | 0.083 % | 0.068 % |
+| split ratio, nominal | mimarray_m | | +-0.027 % | +0.0058 % (ss) to +0.0077 % (ff) |
 
 The nominal mirror and offset figures are below 1e-7 of their limits at
 every corner, because the fingers extract alike. These rows catch a wrong
@@ -64,3 +64,39 @@ The plates of the two capacitors see about 0.06 fF of different wiring
 coupling. Whole columns per capacitor gave -0.132 % and a plain checkerboard
 -0.319 %, so ABBA over BAAB is kept, and the row stays on the pending list
 until the track order in each channel is balanced.
+
+## Split ratio of the MiM array
+
+The two capacitors of mimarray_m hold their units as ABBA over BAAB, so
+both see the same neighbours. Bottom plates leave on met3 tracks on one side
+of each column and top plates on met4 tracks on the other, and neighbouring
+columns are drawn as mirror images, so that every channel holds tracks of
+one metal only. When a channel held the met3 tracks of one column and the
+met4 tracks of the next, one capacitor's plates coupled 0.0765 fF more
+than the other's through the second-nearest pair of tracks, whatever the
+track order, and the nominal ratio read -0.024 % at tt and -0.028 % at ff.
+With mirrored columns it reads +0.0066 % at tt, +0.0058 % at ss and
++0.0077 % at ff. The sigma over 40 samples moved from 0.047 % to 0.068 %,
+because the samples draw their seeds in netlist order and the device order
+changed. The mirrored columns cost 2.4 % of area in mimarray_m (2103 um2)
+and 1.6 % in mimarray_l (5374 um2). These figures come from
+`signoff run signoff/primitives.toml` on the commit that mirrored the columns.
+
+## Legal calls kept as cells
+
+A draw of 72 legal generator calls found ten that drew unclean cells
+(odd-step gate lengths with dummies, odd-step ring widths). Each is kept as
+a signed-off cell, and all ten are DRC and LVS clean in the same run.
+
+| Cell | Generator call (um) |
+|---|---|
+| odd_mos_p_1 | `drogue::mos -type p -w 48.16 -l 3.705 -nf 14 -dummies 2 -ringwidth 0.495` |
+| odd_mos_p_2 | `drogue::mos -type p -w 9.485 -l 3.525 -nf 1 -dummies 2 -ringwidth 0.45` |
+| odd_mos_p_3 | `drogue::mos -type p -w 25.1 -l 3.605 -nf 4 -dummies 1 -ringwidth 1.985` |
+| odd_mos_p_4 | `drogue::mos -type p -w 98.16 -l 1.705 -nf 16 -dummies 3 -ringwidth 1.22` |
+| odd_tgate | `drogue::tgate -wn 85.8 -wp 72.15 -l 3.055 -nf 15 -dummies 1 -ringwidth 0.395` |
+| odd_mirror_inter_n | `drogue::mirror -style inter -type n -w 5.34 -l 0.845 -nf 6 -ratio 4 -dummies 2 -ringwidth 0.465` |
+| odd_mirror_inter_p | `drogue::mirror -style inter -type p -w 11.88 -l 0.995 -nf 6 -ratio 4 -dummies 2 -ringwidth 1.245` |
+| odd_diffpair_n_1 | `drogue::diffpair -type n -w 36.44 -l 2.765 -nf 4 -dummies 3 -ringwidth 0.245` |
+| odd_diffpair_n_2 | `drogue::diffpair -type n -w 13.56 -l 0.865 -nf 2 -dummies 2 -ringwidth 0.34` |
+| odd_diffpair_p | `drogue::diffpair -type p -w 8.04 -l 3.265 -nf 2 -dummies 3 -ringwidth 1.96` |
