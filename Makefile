@@ -73,7 +73,7 @@ ring-lvs: netlist layout
 	@mkdir -p build/logs
 	@status=0; for cell in $(RINGS); do \
 	    CELL=$$cell LAYOUT=build/mag/$$cell.mag SCHEMATIC=build/netlist/$$cell.spice \
-	        timeout 120 $(MAGIC) lib/drogue/ring_lvs.tcl </dev/null >build/logs/ring-lvs-$$cell.out 2>&1; \
+	        timeout 120 $(MAGIC) checks/ring_lvs.tcl </dev/null >build/logs/ring-lvs-$$cell.out 2>&1; \
 	    code=$$?; \
 	    grep '^ring_lvs ' build/logs/ring-lvs-$$cell.out; \
 	    verdict=$$(grep '^ring_lvs ' build/logs/ring-lvs-$$cell.out | tail -n 1); \
@@ -86,7 +86,7 @@ ring-lvs: netlist layout
 check-rings:
 	@mkdir -p build/logs
 	@CELL=$(CELL) LAYOUT=build/mag/$(CELL).mag \
-	    timeout 120 $(MAGIC) lib/drogue/check_rings.tcl </dev/null >build/logs/check-rings-$(CELL).out 2>&1; \
+	    timeout 120 $(MAGIC) checks/check_rings.tcl </dev/null >build/logs/check-rings-$(CELL).out 2>&1; \
 	code=$$?; \
 	grep '^check_rings ' build/logs/check-rings-$(CELL).out; \
 	verdict=$$(grep '^check_rings ' build/logs/check-rings-$(CELL).out | tail -n 1); \
@@ -101,7 +101,7 @@ check-rings-all: layout
 	@mkdir -p build/logs
 	@status=0; for cell in $(RING_CHECKED); do \
 	    CELL=$$cell LAYOUT=build/mag/$$cell.mag \
-	        timeout 120 $(MAGIC) lib/drogue/check_rings.tcl </dev/null >build/logs/check-rings-$$cell.out 2>&1; \
+	        timeout 120 $(MAGIC) checks/check_rings.tcl </dev/null >build/logs/check-rings-$$cell.out 2>&1; \
 	    code=$$?; \
 	    grep '^check_rings ' build/logs/check-rings-$$cell.out | grep -v ': enclosed by'; \
 	    verdict=$$(grep '^check_rings ' build/logs/check-rings-$$cell.out | tail -n 1); \

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from magic_batch import CASES, FAULTS, ROOT, built, magic, magic_all, tagged
 
-CHECK_RINGS = ROOT / "lib" / "drogue" / "check_rings.tcl"
+CHECK_RINGS = ROOT / "checks" / "check_rings.tcl"
 MAG = ROOT / "build" / "mag"
 PRIMITIVES = ["mos_n_s", "mos_n_m", "mos_n_l", "mos_p_s", "mos_p_m", "mos_p_l", "tgate_s", "tgate_m", "tgate_l"]
 LATER = ("mirror_", "diffpair_", "mimarray_")

@@ -537,5 +537,15 @@ class SignedOffLayouts(unittest.TestCase):
                 self.assertEqual(subckt_ports(ROOT / "build" / "netlist" / f"{cell}.spice", cell), ports)
 
 
+class Package(unittest.TestCase):
+    def test_folder_holds_only_what_the_package_loads(self):
+        folder = LIB / "drogue"
+        text = (folder / "drogue.tcl").read_text()
+        loaded = {"pkgIndex.tcl", "drogue.tcl"}
+        loaded |= set(re.findall(r"\[file join \$drogue::here (\S+\.tcl)\]", text))
+        self.assertIn("rules_5v0.tcl", loaded)
+        self.assertEqual({path.name for path in folder.iterdir()}, loaded)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from magic_batch import FAULTS, ROOT, built, magic, magic_all, tagged
 
-RING_LVS = ROOT / "lib" / "drogue" / "ring_lvs.tcl"
+RING_LVS = ROOT / "checks" / "ring_lvs.tcl"
 RINGS = ["ring_p_s", "ring_p_m", "ring_p_l", "ring_n_s", "ring_n_m", "ring_n_l"]
 
 

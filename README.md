@@ -220,7 +220,13 @@ Whatever is not met yet is listed, with its reason and best figure, in
 
 ## Checks
 
-`lib/drogue/check_rings.tcl` flattens a copy of a layout, collects the p+
+The package in `lib/drogue/` holds only what `package require drogue`
+loads. The two layout checks are batch Magic scripts of their own in
+`checks/`. Each takes the cell name and its layout from the environment
+(CELL, LAYOUT, and SCHEMATIC for the ring cells) and is run by
+`make check-rings-all` and `make ring-lvs`.
+
+`checks/check_rings.tcl` flattens a copy of a layout, collects the p+
 and n+ tap shapes and the boxes of every transistor, MiM capacitor and
 subcell, compresses the coordinates and flood-fills from outside. An NMOS
 device or MiM capacitor must sit inside a closed p+ ring and a PMOS device
@@ -231,7 +237,7 @@ by its tap diffusion alone, so a ring whose metal is cut but whose tap is
 whole still passes.
 
 A ring cell holds no device, and signoff's LVS refuses such a schematic.
-`lib/drogue/ring_lvs.tcl` stands in for it: it extracts the ring with
+`checks/ring_lvs.tcl` stands in for it: it extracts the ring with
 Magic, with the substrate and wells left out so that only the ring's own
 tap, li and metal join its pieces, and requires one net with the port B and
 no device on either side.
