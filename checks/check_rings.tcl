@@ -1,9 +1,3 @@
-drc off
-
-# The check only reads the layout; with locking on, a second Magic reading
-# the same cell (make -j, signoff) would get it read-only and unnamed.
-locking disable
-
 namespace eval check_rings {
     variable cell ?
     variable failures 0
@@ -24,39 +18,7 @@ namespace eval check_rings {
     }
     variable ringnames {p p+ n n+}
 
-    proc say {text} {
-        variable cell
-        puts "check_rings $cell: $text"
-    }
-
-    proc fail {text} {
-        variable failures
-        incr failures
-        say $text
-    }
-
-    proc finish {} {
-        variable failures
-        variable checked
-        if {!$failures && !$checked} {
-            fail "no nmos, pmos or MiM device found, so nothing was checked"
-        }
-        if {$failures} {
-            say fail
-            exit 1
-        }
-        say pass
-        quit -noprompt
-    }
-
-    proc um {box} {
-        variable micron
-        set values {}
-        foreach value $box {
-            lappend values [format %g [expr {$value / double($micron)}]]
-        }
-        return "([join $values { }]) um"
-    }
+    # .mag reading
 
     proc lines {path} {
         set file [open $path]
@@ -137,6 +99,8 @@ namespace eval check_rings {
         return [list $scale $paint]
     }
 
+    # flat paint and its devices
+
     proc rects {paint layers} {
         set result {}
         foreach layer $layers {
@@ -145,6 +109,33 @@ namespace eval check_rings {
             }
         }
         return $result
+    }
+
+    # The current cell is flattened into a new cell, which is saved to the
+    # scratch folder and read back in internal units; the current cell
+    # stays loaded.  Magic saves in lambda when every edge allows it, so
+    # the file's magscale is applied.
+    proc flat_paint {name scratch} {
+        set current [cellname list self]
+        flatten -nolabels $name
+        load $name
+        set path [file join $scratch $name.mag]
+        save $path
+        load $current
+
+        lassign [read_mag $path] scale paint
+        box values 0 0 1 1
+        set factor [expr {[lindex [box values] 2] * [lindex $scale 0] / double([lindex $scale 1])}]
+        if {$factor != round($factor)} {
+            error "$name.mag is saved at magscale $scale, off the internal grid"
+        }
+        set factor [expr {round($factor)}]
+        dict for {layer boxes} $paint {
+            dict set paint $layer [lmap box $boxes {
+                lmap value $box {expr {$value * $factor}}
+            }]
+        }
+        return $paint
     }
 
     # rectangles sharing an edge, or overlapping, are one device;
@@ -215,32 +206,35 @@ namespace eval check_rings {
         return $result
     }
 
-    # The current cell is flattened into a new cell, which is saved to the
-    # scratch folder and read back in internal units; the current cell
-    # stays loaded.  Magic saves in lambda when every edge allows it, so
-    # the file's magscale is applied.
-    proc flat_paint {name scratch} {
-        set current [cellname list self]
-        flatten -nolabels $name
-        load $name
-        set path [file join $scratch $name.mag]
-        save $path
-        load $current
-
-        lassign [read_mag $path] scale paint
-        box values 0 0 1 1
-        set factor [expr {[lindex [box values] 2] * [lindex $scale 0] / double([lindex $scale 1])}]
-        if {$factor != round($factor)} {
-            error "$name.mag is saved at magscale $scale, off the internal grid"
+    # Each instance is flattened on its own, with the other instances
+    # deleted and the top paint erased, so that its devices are known by
+    # name; flush reverts the copy in memory after each part.
+    proc parts {instances scratch} {
+        variable cell
+        select top cell
+        set whole [lmap value [select bbox] {string cat $value i}]
+        select clear
+        set result {}
+        foreach part [list {} {*}$instances] {
+            foreach instance $instances {
+                if {$instance ne $part} {
+                    select cell $instance
+                    delete
+                }
+            }
+            if {$part ne {}} {
+                box values {*}$whole
+                erase *
+            }
+            select clear
+            set paint [flat_paint check_rings_part[llength $result] $scratch]
+            lappend result [list $part [devices $paint]]
+            flush $cell
         }
-        set factor [expr {round($factor)}]
-        dict for {layer boxes} $paint {
-            dict set paint $layer [lmap box $boxes {
-                lmap value $box {expr {$value * $factor}}
-            }]
-        }
-        return $paint
+        return $result
     }
+
+    # flood fill
 
     # compressed grid over every edge of interest, with one cell of margin
     # all round for the fill to start from
@@ -338,6 +332,47 @@ namespace eval check_rings {
         return 1
     }
 
+    # cells the fill reaches from outside, for each kind of ring; n+ tap
+    # counts only inside the n-well, p+ tap only outside it
+    proc reach {paint boxes} {
+        variable taps
+        set ptaps [rects $paint [dict get $taps p]]
+        set ntaps [rects $paint [dict get $taps n]]
+        set wells [rects $paint nwell]
+        set grid [grid [list {*}$ptaps {*}$ntaps {*}$wells {*}$boxes]]
+
+        set well [cover $grid $wells]
+        set pblocked {}
+        set nblocked {}
+        foreach p [cover $grid $ptaps] n [cover $grid $ntaps] w $well {
+            lappend pblocked [expr {$p && !$w}]
+            lappend nblocked [expr {$n && $w}]
+        }
+        return [list $grid [dict create p [fill $grid $pblocked] n [fill $grid $nblocked]]]
+    }
+
+    # findings
+
+    proc say {text} {
+        variable cell
+        puts "check_rings $cell: $text"
+    }
+
+    proc fail {text} {
+        variable failures
+        incr failures
+        say $text
+    }
+
+    proc um {box} {
+        variable micron
+        set values {}
+        foreach value $box {
+            lappend values [format %g [expr {$value / double($micron)}]]
+        }
+        return "([join $values { }]) um"
+    }
+
     proc article {name} {
         return [expr {[string index $name 0] eq "n" ? "an $name" : "a $name"}]
     }
@@ -359,59 +394,12 @@ namespace eval check_rings {
         }
     }
 
-    # Each instance is flattened on its own, with the other instances
-    # deleted and the top paint erased, so that its devices are known by
-    # name; flush reverts the copy in memory after each part.
-    proc parts {instances scratch} {
+    # the check
+
+    # The layout is loaded from a copy, with its subcells found beside the
+    # original.  Returns 0 if the file holds another cell.
+    proc load_copy {layout scratch} {
         variable cell
-        select top cell
-        set whole [lmap value [select bbox] {string cat $value i}]
-        select clear
-        set result {}
-        foreach part [list {} {*}$instances] {
-            foreach instance $instances {
-                if {$instance ne $part} {
-                    select cell $instance
-                    delete
-                }
-            }
-            if {$part ne {}} {
-                box values {*}$whole
-                erase *
-            }
-            select clear
-            set paint [flat_paint check_rings_part[llength $result] $scratch]
-            lappend result [list $part [devices $paint]]
-            flush $cell
-        }
-        return $result
-    }
-
-    # cells the fill reaches from outside, for each kind of ring; n+ tap
-    # counts only inside the n-well, p+ tap only outside it
-    proc reach {paint boxes} {
-        variable taps
-        set ptaps [rects $paint [dict get $taps p]]
-        set ntaps [rects $paint [dict get $taps n]]
-        set wells [rects $paint nwell]
-        set grid [grid [list {*}$ptaps {*}$ntaps {*}$wells {*}$boxes]]
-
-        set well [cover $grid $wells]
-        set pblocked {}
-        set nblocked {}
-        foreach p [cover $grid $ptaps] n [cover $grid $ntaps] w $well {
-            lappend pblocked [expr {$p && !$w}]
-            lappend nblocked [expr {$n && $w}]
-        }
-        return [list $grid [dict create p [fill $grid $pblocked] n [fill $grid $nblocked]]]
-    }
-
-    proc check {layout scratch} {
-        variable cell
-        variable micron
-        variable kinds
-
-        # a copy, with its subcells found beside the original
         set input [file join $scratch input]
         file mkdir $input
         set copy [file join $input [file tail $layout]]
@@ -421,24 +409,30 @@ namespace eval check_rings {
         load $copy
         if {[cellname list self] ne $cell} {
             fail "layout [file tail $layout] holds cell [cellname list self], not $cell"
-            return
+            return 0
         }
-        # an array is listed by its first element, as name\[0,0\]
-        set instances [lsort -unique [lmap instance [cellname list childinst $cell] {
+        return 1
+    }
+
+    # instances of the loaded cell and the cell each places; an array is
+    # listed by its first element, as name\[0,0\]
+    proc instances {} {
+        variable cell
+        set names [lsort -unique [lmap instance [cellname list childinst $cell] {
             regsub {\\?\[.*$} $instance {}
         }]]
         set definitions [dict create]
-        foreach instance $instances {
-            select cell $instance
-            dict set definitions $instance [instance list celldef]
+        foreach name $names {
+            select cell $name
+            dict set definitions $name [instance list celldef]
         }
         select clear
+        return $definitions
+    }
 
-        set full [flat_paint check_rings_flat $scratch]
-        box values 0 0 1um 1um
-        set micron [lindex [box values] 2]
-
-        # every subcell that went into the flat copy was read whole
+    # every subcell that went into the flat copy was read whole
+    proc read_subcells {} {
+        variable cell
         foreach name [cellname list allcells] {
             if {$name in [list (UNNAMED) check_rings_flat $cell]} {
                 continue
@@ -452,23 +446,12 @@ namespace eval check_rings {
             }
             read_mag $path
         }
+    }
 
-        if {[llength $instances]} {
-            set parts [parts $instances $scratch]
-        } else {
-            set parts [list [list {} [devices $full]]]
-        }
-        set boxes {}
-        foreach part $parts {
-            foreach device [lindex $part 1] {
-                lappend boxes [lindex $device 1]
-            }
-        }
-        if {![llength $boxes]} {
-            return
-        }
-        lassign [reach $full $boxes] grid reached
-
+    # an instance whose devices all need one kind of ring is judged as a
+    # whole as well as device by device
+    proc judge_parts {parts definitions grid reached} {
+        variable kinds
         foreach part $parts {
             lassign $part instance found
             set prefix {}
@@ -498,7 +481,46 @@ namespace eval check_rings {
         }
     }
 
-    proc main {} {
+    proc check {layout scratch} {
+        variable micron
+        if {![load_copy $layout $scratch]} {
+            return
+        }
+        set definitions [instances]
+        set full [flat_paint check_rings_flat $scratch]
+        box values 0 0 1um 1um
+        set micron [lindex [box values] 2]
+        read_subcells
+
+        if {[dict size $definitions]} {
+            set parts [parts [dict keys $definitions] $scratch]
+        } else {
+            set parts [list [list {} [devices $full]]]
+        }
+        set boxes {}
+        foreach part $parts {
+            foreach device [lindex $part 1] {
+                lappend boxes [lindex $device 1]
+            }
+        }
+        if {![llength $boxes]} {
+            return
+        }
+        lassign [reach $full $boxes] grid reached
+        judge_parts $parts $definitions $grid $reached
+    }
+
+    # start-up and exit
+
+    # The check only reads the layout; with locking on, a second Magic reading
+    # the same cell (make -j, signoff) would get it read-only and unnamed.
+    proc start {} {
+        drc off
+        locking disable
+    }
+
+    # the layout file from the environment, or nothing after a finding
+    proc inputs {} {
         variable cell
         variable failures
         if {[info exists ::env(CELL)] && $::env(CELL) ne ""} {
@@ -510,27 +532,57 @@ namespace eval check_rings {
             }
         }
         if {$failures} {
-            return
+            return {}
         }
         set layout [file normalize $::env(LAYOUT)]
         if {![file readable $layout]} {
             fail "layout $::env(LAYOUT) is missing"
-            return
+            return {}
         }
+        return $layout
+    }
 
+    # the check in a scratch folder of its own
+    proc run {layout} {
+        variable cell
         set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
         set scratch [file join $base check_rings.[pid].$cell]
         file delete -force $scratch
         file mkdir $scratch
-        set failed [catch {check $layout $scratch} message]
-        file delete -force $scratch
-        if {$failed} {
-            error $message
+        try {
+            check $layout $scratch
+        } finally {
+            file delete -force $scratch
         }
+    }
+
+    # verdict: pass exits 0, fail exits 1
+    proc finish {} {
+        variable failures
+        variable checked
+        if {!$failures && !$checked} {
+            fail "no nmos, pmos or MiM device found, so nothing was checked"
+        }
+        if {$failures} {
+            say fail
+            exit 1
+        }
+        say pass
+        quit -noprompt
+    }
+
+    proc main {} {
+        start
+        if {[catch {
+            set layout [inputs]
+            if {$layout ne {}} {
+                run $layout
+            }
+        } message]} {
+            fail "check failed: [lindex [split $message \n] 0]"
+        }
+        finish
     }
 }
 
-if {[catch check_rings::main message]} {
-    check_rings::fail "check failed: [lindex [split $message \n] 0]"
-}
-check_rings::finish
+check_rings::main
