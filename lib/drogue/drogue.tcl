@@ -179,6 +179,12 @@ namespace eval drogue {
         return [list $low [expr {$low + $size}]]
     }
 
+    proc grow {box amount} {
+        lassign $box x1 y1 x2 y2
+        return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] \
+                     [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
+    }
+
     proc ceiling {value} {
         set grid [rule grid]
         return [expr {ceil($value / $grid - 1e-6) * $grid}]

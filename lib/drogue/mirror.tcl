@@ -37,29 +37,4 @@ namespace eval drogue {
         finish ${-type} $extent $straps {IN OUT S} ${-ring} ${-ringwidth}
         return ${-name}
     }
-
-    # port labels on the first strap of each net, then the ring
-    proc finish {type extent straps ports ring width} {
-        set index 1
-        foreach port $ports {
-            foreach record $straps {
-                lassign $record net layer x1 y1 x2 y2
-                if {$net eq $port} {
-                    pin $port $layer $index $x1 $y1 $x2 $y2
-                    break
-                }
-            }
-            incr index
-        }
-        set box [grow $extent [ring_clearance]]
-        if {$ring} {
-            set outer [draw_ring [expr {$type eq "n" ? "p" : "n"}] $box $width]
-            lassign $outer ox1 oy1 ox2
-            pin B metal1 $index $ox1 $oy1 $ox2 [lindex $box 1]
-        } elseif {$type eq "p"} {
-            rect nwell {*}[grow $extent [rule nwell.pdiff.enc]]
-        } else {
-            hvi {*}[grow $extent [hvi_reach 0]]
-        }
-    }
 }

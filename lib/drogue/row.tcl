@@ -60,13 +60,16 @@ namespace eval drogue {
         return [list $first [lreverse [letters $a2 $b2 0]]]
     }
 
-    # One row of finger pairs in local coordinates.  Sources are strapped
-    # below on met1 with the gates of the first gate net joined under them;
-    # drains of device A come up to a met1 strap and drains of device B
-    # through via1 pads to a met2 strap above it; a second gate net leaves
-    # at the top to its own bar.  Dummies are tied to the source.  Returns
-    # the extent and a list of straps {net layer x1 y1 x2 y2}.
-    proc draw_row {kind finger length pairs dummies drains gates source} {
+    # One row of fingers in local coordinates, devices naming the device of
+    # each finger from the left.  Columns alternate source and drain from a
+    # source on the left, so that finger pairs share a drain.  Sources are
+    # strapped below on met1 with the gates of the first gate net joined
+    # under them; drains of device A come up to a met1 strap and drains of
+    # device B through via1 pads to a met2 strap above it; a second gate net
+    # leaves at the top to its own bar.  Dummies take the net of the end
+    # column beside them, the source, or a drain after an odd count of
+    # fingers.  Returns the extent and a list of straps {net layer x1 y1 x2 y2}.
+    proc draw_row {kind finger length devices dummies drains gates source} {
         set diff [mvtype $kind diff]
         set diffc [mvtype $kind diffc]
         set contact [rule licon.size]
@@ -82,25 +85,21 @@ namespace eval drogue {
         lassign [strap_metrics $kind] clear strap
 
         set pitch [expr {$length + $contact + 2 * $gap}]
-        set fingers [expr {2 * [llength $pairs]}]
+        set fingers [llength $devices]
         set gatecount [expr {$fingers + 2 * $dummies}]
         set columns [expr {$gatecount + 1}]
         set xend [expr {2 * $end + ($columns - 1) * $pitch + $contact}]
-        set twodrains [expr {"B" in $pairs && [dict get $drains A] ne [dict get $drains B]}]
+        set twodrains [expr {"B" in $devices && [dict get $drains A] ne [dict get $drains B]}]
         set upnet {}
-        if {[dict get $gates A] ne [dict get $gates B]} {
+        if {[dict exists $gates B] && [dict get $gates A] ne [dict get $gates B]} {
             set upnet [dict get $gates B]
         }
 
-        # column and gate owners
+        # column owners: S, or the device whose drain the column is
         set owners {}
         for {set column 0} {$column < $columns} {incr column} {
-            set local [expr {$column - $dummies}]
-            if {$local < 0 || $local > $fingers || $local % 2 == 0} {
-                lappend owners S
-            } else {
-                lappend owners [lindex $pairs [expr {$local / 2}]]
-            }
+            set local [expr {min(max($column - $dummies, 0), $fingers)}]
+            lappend owners [expr {$local % 2 ? [lindex $devices [expr {$local - 1}]] : "S"}]
         }
 
         rect $diff 0 0 $xend $finger
@@ -159,7 +158,7 @@ namespace eval drogue {
             set xr [expr {$x + $length}]
             set local [expr {$gate - $dummies}]
             if {$local >= 0 && $local < $fingers} {
-                set net [dict get $gates [lindex $pairs [expr {$local / 2}]]]
+                set net [dict get $gates [lindex $devices $local]]
                 if {$net eq $upnet} {
                     rect poly $x [expr {-$endcap}] $xr $hightop
                     lappend high $x $xr
@@ -170,13 +169,29 @@ namespace eval drogue {
                 continue
             }
 
-            # dummy gate contacted inside the source strap, li as in draw_mos
+            # Dummy gate contacted inside the strap of its outer column's net.
+            # The li patch also reaches away from the diffusion, which keeps
+            # it above li.6's minimum area.
+            set owner [lindex $owners [expr {$local < 0 ? $gate : $gate + 1}]]
             lassign [span [expr {($x + $xr) / 2.0}] $contact] cx1 cx2
-            set cy2 [expr {$stop - $enc1}]
-            set cy1 [expr {$cy2 - $contact}]
-            rect poly $x [expr {$cy1 - [rule licon.poly.enc]}] $xr [expr {$finger + $endcap}]
+            if {$owner eq "S"} {
+                set cy2 [expr {$stop - $enc1}]
+                set cy1 [expr {$cy2 - $contact}]
+                rect poly $x [expr {$cy1 - [rule licon.poly.enc]}] $xr [expr {$finger + $endcap}]
+                set ly1 [expr {$cy1 - $liext}]
+                set ly2 $cy2
+            } else {
+                if {$owner eq "B" && $twodrains} {
+                    error "drogue::draw_row: a dummy cannot be tied to the met2 drain of device B"
+                }
+                set cy1 [expr {$abottom + $enc1}]
+                set cy2 [expr {$cy1 + $contact}]
+                rect poly $x [expr {-$endcap}] $xr [expr {$cy2 + [rule licon.poly.enc]}]
+                set ly1 $cy1
+                set ly2 [expr {$cy2 + $liext}]
+            }
             rect pc $cx1 $cy1 $cx2 $cy2
-            rect locali [expr {$cx1 - $liext}] [expr {$cy1 - $liext}] [expr {$cx2 + $liext}] $cy2
+            rect locali [expr {$cx1 - $liext}] $ly1 [expr {$cx2 + $liext}] $ly2
             rect mcon $cx1 $cy1 $cx2 $cy2
         }
 
@@ -283,7 +298,8 @@ namespace eval drogue {
             place 0 0
             set offset [expr {$extent eq {} ? 0 : [lindex $extent 3] + 0.4 - [row_bottom $kind]}]
             place 0 $offset
-            set row [draw_row $kind $finger $length $pairs $dummies $drains $gates $source]
+            set devices [concat {*}[lmap pair $pairs {list $pair $pair}]]
+            set row [draw_row $kind $finger $length $devices $dummies $drains $gates $source]
             foreach record [dict get $row straps] {
                 lassign $record net layer x1 y1 x2 y2
                 lappend straps [list $net $layer $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
@@ -305,5 +321,54 @@ namespace eval drogue {
     proc row_bottom {kind} {
         lassign [strap_metrics $kind] clear strap
         return [expr {-$clear - $strap - [rule met1.space] - [rule licon.size] - 2 * [rule licon.poly.enc1]}]
+    }
+
+    # gap between diffusion and a strap, and the strap's height.  The gap
+    # keeps a dummy's poly contact inside the strap clear of the diffusion
+    # and of the contact columns' li.
+    proc strap_metrics {kind} {
+        set enc1 [rule met1.mcon.enc1]
+        set pcspace [expr {$kind eq "p" ? [rule pc.pdiff.space] : [rule pc.diff.space]}]
+        set clear [expr {max([rule met1.space], $pcspace - $enc1,
+                             [rule li.space] + [rule li.licon.enc1] - [rule licon.diff.enc1] - $enc1)}]
+        set strap 0.4
+        return [list $clear $strap]
+    }
+
+    # top of a row's extent, without painting it
+    proc row_top {width fingers kind} {
+        lassign [strap_metrics $kind] clear strap
+        return [expr {$width / $fingers + $clear + $strap}]
+    }
+
+    # clearance from a device's extent to the inner edge of its ring
+    proc ring_clearance {} {
+        return [expr {max([rule diff.tap.space], [rule pc.pdiff.space],
+                          [rule li.space], [rule met1.space])}]
+    }
+
+    # port labels on the first strap of each net, then the ring
+    proc finish {type extent straps ports ring width} {
+        set index 1
+        foreach port $ports {
+            foreach record $straps {
+                lassign $record net layer x1 y1 x2 y2
+                if {$net eq $port} {
+                    pin $port $layer $index $x1 $y1 $x2 $y2
+                    break
+                }
+            }
+            incr index
+        }
+        set box [grow $extent [ring_clearance]]
+        if {$ring} {
+            set outer [draw_ring [expr {$type eq "n" ? "p" : "n"}] $box $width]
+            lassign $outer ox1 oy1 ox2
+            pin B metal1 $index $ox1 $oy1 $ox2 [lindex $box 1]
+        } elseif {$type eq "p"} {
+            rect nwell {*}[grow $extent [rule nwell.pdiff.enc]]
+        } else {
+            hvi {*}[grow $extent [hvi_reach 0]]
+        }
     }
 }
