@@ -5,19 +5,14 @@ namespace eval drogue {
     # width at the finger width of half A, so a half can be made smaller
     # in layout and schematic together.
     proc diffpair {args} {
-        set options [parse drogue::diffpair {
+        set options [parse drogue::diffpair [spec {
             {-type n|p {}}
             {-w size 0}
             {-wa size 0}
             {-wb size 0}
             {-l size {}}
             {-nf count 2}
-            {-dummies whole 1}
-            {-ring flag 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        }] $args]
         dict with options {}
         if {${-w} == 0 && (${-wa} == 0 || ${-wb} == 0)} {
             error "drogue::diffpair: -w, or both -wa and -wb, is required"

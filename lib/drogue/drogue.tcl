@@ -68,6 +68,27 @@ namespace eval drogue {
         return $result
     }
 
+    # options the generators share, each generator taking those it draws
+    variable shared {
+        {-dummies whole 1}
+        {-ring flag 1}
+        {-ringwidth size 0.4}
+        {-name name auto}
+        {-replace flag 0}
+    }
+
+    # a generator's own spec followed by the shared options named, or by all
+    # of them
+    proc spec {own args} {
+        variable shared
+        foreach entry $shared {
+            if {![llength $args] || [lindex $entry 0] in $args} {
+                lappend own $entry
+            }
+        }
+        return $own
+    }
+
     proc check {caller option kind value} {
         switch -glob -- $kind {
             size {

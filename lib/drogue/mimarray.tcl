@@ -69,15 +69,12 @@ namespace eval drogue {
     # column is wired alike and no met3 comes within capm.11 of another
     # unit's cap
     proc mimarray {args} {
-        set options [parse drogue::mimarray {
+        set options [parse drogue::mimarray [spec {
             {-unit size {}}
             {-rows count {}}
             {-cols count {}}
             {-split count 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        } -ringwidth -name -replace] $args]
         dict with options {}
         set units [expr {${-rows} * ${-cols}}]
         if {${-split} > $units} {

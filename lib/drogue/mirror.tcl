@@ -3,19 +3,14 @@ namespace eval drogue {
     # current mirror: device A diode-connected (IN), device B its 1:ratio
     # copy (OUT), sources common
     proc mirror {args} {
-        set options [parse drogue::mirror {
+        set options [parse drogue::mirror [spec {
             {-style inter|cc {}}
             {-type n|p {}}
             {-w size {}}
             {-l size {}}
             {-nf count 2}
             {-ratio count 1}
-            {-dummies whole 1}
-            {-ring flag 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        }] $args]
         dict with options {}
         if {${-nf} % 2} {
             error "drogue::mirror: -nf must be even, so that fingers pair on shared drains, got ${-nf}"

@@ -13,17 +13,12 @@ namespace eval drogue {
     }
 
     proc mos {args} {
-        set options [parse drogue::mos {
+        set options [parse drogue::mos [spec {
             {-type n|p {}}
             {-w size {}}
             {-l size {}}
             {-nf count 1}
-            {-dummies whole 1}
-            {-ring flag 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        }] $args]
         dict with options {}
         ongrid drogue::mos "-w / -nf (finger width)" [expr {${-w} / ${-nf}}]
 

@@ -54,14 +54,12 @@ namespace eval drogue {
     }
 
     proc ring {args} {
-        set options [parse drogue::ring {
+        set options [parse drogue::ring [spec {
             {-kind p|n {}}
             {-box box {}}
             {-width size {}}
             {-net name B}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        } -name -replace] $args]
         dict with options {}
 
         if {${-name} eq "auto"} {

@@ -5,16 +5,12 @@ namespace eval drogue {
     # other.  Vertical met2 lines, alternately B and A, join the rows along
     # their whole length to keep the strap resistance out of Ron.
     proc tgate {args} {
-        set options [parse drogue::tgate {
+        set options [parse drogue::tgate [spec {
             {-wn size {}}
             {-wp size {}}
             {-l size {}}
             {-nf count 1}
-            {-dummies whole 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        } -dummies -ringwidth -name -replace] $args]
         dict with options {}
         ongrid drogue::tgate "-wn / -nf (finger width)" [expr {${-wn} / ${-nf}}]
         ongrid drogue::tgate "-wp / -nf (finger width)" [expr {${-wp} / ${-nf}}]
