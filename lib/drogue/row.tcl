@@ -169,9 +169,10 @@ namespace eval drogue {
                 continue
             }
 
-            # Dummy gate contacted inside the strap of its outer column's net.
-            # The li patch also reaches away from the diffusion, which keeps
-            # it above li.6's minimum area.
+            # Dummy gate contacted inside the strap of the net on both its
+            # sides, the source below or a drain above.  The li patch also
+            # reaches away from the diffusion, which keeps it above li.6's
+            # minimum area.
             set owner [lindex $owners [expr {$local < 0 ? $gate : $gate + 1}]]
             lassign [span [expr {($x + $xr) / 2.0}] $contact] cx1 cx2
             if {$owner eq "S"} {
