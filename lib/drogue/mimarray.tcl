@@ -70,15 +70,12 @@ namespace eval drogue {
     # second-nearest pairs couple one capacitor's plates more than the
     # other's whatever the track order.
     proc mimarray {args} {
-        set options [parse drogue::mimarray {
+        set options [parse drogue::mimarray [spec {
             {-unit size {}}
             {-rows count {}}
             {-cols count {}}
             {-split count 1}
-            {-ringwidth size 0.4}
-            {-name name auto}
-            {-replace flag 0}
-        } $args]
+        } -ringwidth -name -replace] $args]
         dict with options {}
         set units [expr {${-rows} * ${-cols}}]
         if {${-split} > $units} {
