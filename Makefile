@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/*.sch
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
 
 # testbenches are netlisted as top-level decks, without lvs_netlist
-build/netlist/tb_%.spice: xschem/tb/tb_%.sch xschem/*.sym xschem/*.sch
+build/netlist/tb_%.spice: xschem/tb/tb_%.sch xschem/tb/*.sym xschem/*.sym xschem/*.sch
 	@mkdir -p build/netlist
 	$(XSCHEM_TB) -o build/netlist $< >build/netlist/tb_$*.out 2>&1 || { cat build/netlist/tb_$*.out; exit 1; }
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
