@@ -25,9 +25,28 @@ def kit_library():
     return path
 
 
-def testbench(name, params=None, corner="tt", temp=None, title=None):
+def without_subcircuits(lines):
+    """The lines outside every .subckt ... .ends block."""
+    kept = []
+    depth = 0
+    for line in lines:
+        word = line.split()[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0:
+            kept.append(line)
+    if depth:
+        raise NgspiceError(".subckt without .ends")
+    return kept
+
+
+def testbench(name, params=None, corner="tt", temp=None, title=None, cells=None):
     """The xschem netlist of xschem/tb/NAME.sch as a deck on the kit's models,
-    with .param lines after the testbench's own, which therefore win."""
+    with .param lines after the testbench's own, which therefore win.  Given
+    cells, the subcircuits that xschem wrote into the netlist give way to that
+    text; with corner None, the kit is left out."""
     netlist = NETLISTS / f"{name}.spice"
     if not netlist.is_file():
         raise NgspiceError(f"netlist missing: {netlist} (make netlist)")
@@ -36,7 +55,11 @@ def testbench(name, params=None, corner="tt", temp=None, title=None):
     if not ends:
         raise NgspiceError(f"{netlist.name} has no .end line")
     body = lines[1:ends[-1]]
-    head = [title or f"{name} for a test", f".lib {kit_library()} {corner}"]
+    if cells is not None:
+        body = without_subcircuits(body) + cells.strip().splitlines()
+    head = [title or f"{name} for a test"]
+    if corner is not None:
+        head.append(f".lib {kit_library()} {corner}")
     if temp is not None:
         head.append(f".temp {temp}")
     tail = [f".param {key}={value}" for key, value in (params or {}).items()]

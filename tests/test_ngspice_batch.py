@@ -1,6 +1,6 @@
 import unittest
 
-from ngspice_batch import NgspiceError, figures, run
+from ngspice_batch import NgspiceError, figures, run, without_subcircuits
 
 DIVIDER = """divider
 v1 top 0 3
@@ -13,6 +13,18 @@ print vmid
 .endc
 .end
 """
+
+HALVES = """v1 top 0 3
+x1 top mid 0 divider
+.subckt divider top mid bottom
+r1 top mid 1k
++ m=1
+r2 mid bottom 2k
+.ends
+.control
+op
+print v(mid)
+.endc"""
 
 
 class Runner(unittest.TestCase):
@@ -37,6 +49,12 @@ class Runner(unittest.TestCase):
             with self.subTest(text):
                 with self.assertRaises(NgspiceError):
                     figures(text, ["vmid"])
+
+    def test_subcircuits_dropped(self):
+        kept = without_subcircuits(HALVES.splitlines())
+        self.assertEqual(kept, ["v1 top 0 3", "x1 top mid 0 divider", ".control", "op", "print v(mid)", ".endc"])
+        with self.assertRaises(NgspiceError):
+            without_subcircuits(HALVES.replace(".ends", "").splitlines())
 
     def test_last_value_is_read(self):
         self.assertEqual(figures("vmid = 1\nother = x y\nvmid = 2", ["vmid"]), {"vmid": 2.0})

@@ -9,6 +9,8 @@ import time
 import unittest
 from pathlib import Path
 
+from ngspice_batch import NgspiceError, figures, run, testbench
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/primitives.toml"
 LAYOUT = ROOT / "layout" / "primitives.tcl"
@@ -115,29 +117,9 @@ def simulated_sigma(bench, row):
     return sigma_from(table, row, started)
 
 
-def inlined(deck):
-    lines = deck.read_text().split("\n")[1:]
-    text = "\n".join(lines)
-    for name in re.findall(r"(?m)^\.include\s+(\S+)\s*$", text):
-        text = text.replace(f".include {name}", (deck.parent / name).read_text())
-    return re.sub(r"(?mi)^\.end\s*$", "", text)
-
-
-def bench_figure(deck, stand_in, figure):
-    with tempfile.TemporaryDirectory() as work:
-        work = Path(work)
-        (work / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-        (work / "bench.sp").write_text(f"{deck.stem} with a stand-in\n{stand_in}\n{inlined(deck)}\n.param vdd=3.3\n.end\n")
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, capture_output=True, text=True, timeout=60,
-                              env={**os.environ, "SPICE_USERINIT_DIR": str(work)})
-    log = done.stdout + done.stderr
-    errors = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|fatal|aborted|warning", line)]
-    if done.returncode or errors:
-        raise AssertionError(f"ngspice failed ({done.returncode}): {errors[:3] or log[-500:]}")
-    found = re.findall(rf"(?m)^{figure}\s*=\s*(\S+)\s*$", log)
-    if len(found) != 1:
-        raise AssertionError(f"{deck.name} printed {figure} {len(found)} times")
-    return float(found[0])
+def bench_figure(bench, stand_in, figure):
+    deck = testbench(f"tb_{bench}", corner=None, title=f"{bench} with a stand-in", cells=stand_in)
+    return figures(run(deck), [figure])[figure]
 
 
 MODELS = """
@@ -216,29 +198,29 @@ class BenchFigures(unittest.TestCase):
     def test_mirror_ratio(self):
         for kind in ("n", "p"):
             for style in ("inter", "cc"):
-                deck = ROOT / "benches" / f"mirror_{style}_{kind}.sp"
+                bench = f"mirror_{style}_{kind}"
                 cell = f"mirror_{style}_{kind}_m"
                 for units, expected in ((3, 50.0), (1, -50.0)):
-                    with self.subTest(deck=deck.name, units=units):
-                        figure = bench_figure(deck, mirror(kind, cell, units), "ratio_err_pct")
+                    with self.subTest(bench=bench, units=units):
+                        figure = bench_figure(bench, mirror(kind, cell, units), "ratio_err_pct")
                         self.assertAlmostEqual(figure, expected, delta=0.01)
 
     def test_offset(self):
         for kind in ("n", "p"):
             for skew, expected in (("5m", 5.0), ("-5m", -5.0)):
                 with self.subTest(kind=kind, skew=skew):
-                    figure = bench_figure(ROOT / "benches" / f"offset_{kind}.sp", pair(kind, skew), "offset_mv")
+                    figure = bench_figure(f"offset_{kind}", pair(kind, skew), "offset_mv")
                     self.assertAlmostEqual(figure, expected, delta=0.01)
 
     def test_mim_ratio(self):
         for first, second, expected in (("1.01p", "1p", 1.0), ("1p", "1.01p", 100 * (1 / 1.01 - 1))):
             with self.subTest(first=first, second=second):
-                figure = bench_figure(ROOT / "benches" / "mimratio.sp", split(first, second), "ratio_err_pct")
+                figure = bench_figure("mimratio", split(first, second), "ratio_err_pct")
                 self.assertAlmostEqual(figure, expected, delta=1e-4)
 
     def test_missing_figure(self):
-        with self.assertRaisesRegex(AssertionError, "printed offset_mv 0 times"):
-            bench_figure(ROOT / "benches" / "mimratio.sp", split("1p", "1p"), "offset_mv")
+        with self.assertRaisesRegex(NgspiceError, "missing from the ngspice output: offset_mv"):
+            bench_figure("mimratio", split("1p", "1p"), "offset_mv")
 
 
 class BrokenInputs(unittest.TestCase):

@@ -4,13 +4,11 @@ import operator
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "ron.sp"
+from ngspice_batch import figures, run, testbench
 
 TGATE_L = {"wn": 75, "wp": 150, "l": 0.5, "nf": 15}
 VDD = 3.3
@@ -173,35 +171,18 @@ def hand_ron(folder, wn, wp, l, nf, vdd=VDD, vin=VIN):
     return 1 / (1 / nfet + 1 / pfet)
 
 
-def simulated_ron(folder, wn, wp, l, nf):
-    lines = BENCH.read_text().split("\n")
-    body, count = re.subn(r"(?mi)^dc\s+voffset\s.*$", "dc voffset 0 0 1", "\n".join(lines[1:]))
-    if count != 1:
-        raise AssertionError(f"{BENCH} has no single 'dc voffset' sweep to narrow")
-    body = re.sub(r"(?mi)^\.end\s*$", "", body)
-    with tempfile.TemporaryDirectory() as work:
-        work = Path(work)
-        (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-        (work / "ron.sp").write_text(
-            f"ron of the tgate_l stand-in at vcm\n"
-            f".lib {folder / 'sky130.lib.spice'} tt\n"
-            f".temp 27\n"
-            f".subckt tgate_l A B CLK CLKB VDD VSS\n"
-            f"XMN A CLK B VSS sky130_fd_pr__nfet_g5v0d10v5 L={l} W={wn} nf={nf}\n"
-            f"XMP A CLKB B VDD sky130_fd_pr__pfet_g5v0d10v5 L={l} W={wp} nf={nf}\n"
-            f".ends\n{body}\n.param vdd={VDD}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=work, capture_output=True, text=True, timeout=120,
-                              env={**os.environ, "SPICE_USERINIT_DIR": str(work)})
-    log = done.stdout + done.stderr
-    errors = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|fatal|aborted|warning", line)]
-    if done.returncode or errors:
-        raise AssertionError(f"ngspice failed ({done.returncode}): {errors[:3] or log[-500:]}")
-    figures = dict(re.findall(r"(?m)^(ron_max_ohm|ron_ratio)\s*=\s*(\S+)", log))
-    if set(figures) != {"ron_max_ohm", "ron_ratio"}:
-        raise AssertionError(f"the bench printed {figures or 'no figures'}")
-    if abs(float(figures["ron_ratio"]) - 1) > 1e-9:
-        raise AssertionError(f"the narrowed sweep still spans more than one point: ratio {figures['ron_ratio']}")
-    return float(figures["ron_max_ohm"])
+def simulated_ron(wn, wp, l, nf):
+    stand_in = f"""
+.subckt tgate_l A B CLK CLKB VDD VSS
+XMN A CLK B VSS sky130_fd_pr__nfet_g5v0d10v5 L={l} W={wn} nf={nf}
+XMP A CLKB B VDD sky130_fd_pr__pfet_g5v0d10v5 L={l} W={wp} nf={nf}
+.ends
+"""
+    deck = testbench("tb_ron", {"vdd": VDD, "span": 0}, corner="tt", temp=27, cells=stand_in)
+    found = figures(run(deck), ["ron_max_ohm", "ron_ratio"])
+    if abs(found["ron_ratio"] - 1) > 1e-9:
+        raise AssertionError(f"the narrowed sweep still spans more than one point: ratio {found['ron_ratio']}")
+    return found["ron_max_ohm"]
 
 
 class HandCalculation(unittest.TestCase):
@@ -209,7 +190,7 @@ class HandCalculation(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = kit()
         cls.hand = hand_ron(cls.folder, **TGATE_L)
-        cls.simulated = simulated_ron(cls.folder, **TGATE_L)
+        cls.simulated = simulated_ron(**TGATE_L)
 
     def test_agrees_with_simulation(self):
         # hand 58.6 ohm against 63.8 ohm simulated
