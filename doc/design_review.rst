@@ -118,13 +118,13 @@ Findings of the design review
      - The ``ron_max`` row of ``signoff/primitives.toml`` on ``tgate_l``
        (wn 75 um, wp 150 um, l 0.5 um, 15 fingers) is met in ``signoff run
        signoff/primitives.toml`` with a worst extracted figure of 175.19 Ohm
-       at ss, 3.0 V, -40 C. ``tests/test_ron_hand.py`` compares
-       ``benches/ron.sp`` at tt, 1.65 V with a hand calculation from the
-       kit's model card and must agree within 20 %. The sizing report
-       gives 1.48 pF of switch gates in both channels and 0.106 mA of clock
-       current at ff, 3.6 V (drivers estimated as much again), and 2.41 mA
-       for the cell. The tone bench's idd_ma at ff and its THD at ss come
-       with the SHA and are not run yet.
+       at ss, 3.0 V, -40 C. ``tests/test_ron_hand.py`` compares the
+       testbench ``xschem/tb/tb_ron.sch`` at tt, 1.65 V with a hand
+       calculation from the kit's model card and must agree within 20 %.
+       The sizing report gives 1.48 pF of switch gates in both channels and
+       0.106 mA of clock current at ff, 3.6 V (drivers estimated as much
+       again), and 2.41 mA for the cell. The tone bench's idd_ma at ff and
+       its THD at ss come with the SHA and are not run yet.
      - switch met, open for idd_ma and THD
    * - R6
      - No release can be cut while a fault miss is listed

@@ -240,5 +240,8 @@ no device on either side.
 
 The on-resistance of tgate_l, the size of the sampling switch S1, is in
 `doc/tgate_ron.md`, the mismatch rows of the primitives in
-`doc/primitives.md` and the budget of the SHA in `doc/sizing.md`. The review of the plan and what covers each finding is
-in `doc/design_review.rst`.
+`doc/primitives.md` and the budget of the SHA in `doc/sizing.md`. The
+primitives are measured by the xschem testbenches in `xschem/tb/`, which
+`make netlist` writes to `build/netlist/tb_NAME.spice` and
+`signoff/primitives.toml` names as its decks. The review of the plan and
+what covers each finding is in `doc/design_review.rst`.

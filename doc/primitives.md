@@ -30,6 +30,27 @@ terms apply. The on-resistance of the transmission gate is tabulated in
 | mimarray_l | `-unit 7.9 -rows 4 -cols 4 -split 2` (two capacitors of 8 units of about 130 fF) |
 | ring_p/n_s, _m, _l | box 2 x 2, 6 x 4 and 20 x 10, width 0.3, 0.5 and 1 |
 
+## Testbenches
+
+Every row is measured by an xschem testbench in `xschem/tb/`. Each places
+the cell under test by a symbol of its own in `xschem/tb/`, whose netlist
+line names the signed-off cell, and takes its sources and loads from
+xschem's devices library. The ngspice control block sits in a code symbol.
+`make netlist` writes `build/netlist/tb_NAME.spice`, which sign-off reads as
+the deck and in which it replaces the schematic's copy of the cell with the
+extracted one.
+
+| Testbench | Cell | Prints | Parameters |
+|---|---|---|---|
+| tb_ron | tgate_l | ron_max_ohm, ron_ratio | vdd, span (0.25 V) |
+| tb_mirror_inter_n, tb_mirror_cc_n | mirror_inter_n_m, mirror_cc_n_m | ratio_err_pct | vdd, iref (20 uA) |
+| tb_mirror_inter_p, tb_mirror_cc_p | mirror_inter_p_m, mirror_cc_p_m | ratio_err_pct | vdd, iref (10 uA) |
+| tb_offset_n, tb_offset_p | diffpair_cc_n_m, diffpair_cc_p_m | offset_mv | vdd |
+| tb_mimratio | mimarray_m | c1_ff, c2_ff, ratio_err_pct | none |
+
+The code block sets vdd to 3.3 V for runs by hand, and the corner's later
+`.param vdd` overrides it. The ron sweep covers VCM +- span in 25 mV steps.
+
 ## Mismatch
 
 The mirrors carry 20 uA (n) or 10 uA (p) into IN with OUT held at V(IN), so
