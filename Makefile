@@ -119,7 +119,7 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-# the OTA schematics are written from xschem/ota/sizes.json
+# core devices from sizing/sizes.json, the rest from xschem/ota/sizes.json
 ota-schematics:
 	python3 xschem/ota/generate.py
 

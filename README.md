@@ -177,8 +177,9 @@ amplifiers (`boost_p`, NMOS input, on the PMOS cascodes and `boost_n`,
 PMOS input, on the NMOS cascodes), each with its own common-mode control.
 `ota_bias` derives every bias from the 20 uA IBIAS. `cmfb_sc` is the
 switched-capacitor common-mode feedback that drives CMC. The schematics are
-written by `xschem/ota/generate.py` from the sizes in `xschem/ota/sizes.json`
-(`make ota-schematics`).
+written by `xschem/ota/generate.py` (`make ota-schematics`). The six core
+devices take the budget's sizes from `sizing/sizes.json`, and the bias, the
+boosters and the CMFB take theirs from `xschem/ota/sizes.json`.
 
 | Port | Function |
 |---|---|
