@@ -1,17 +1,15 @@
-"""Run the gm/Id and gate-charge sweeps in ngspice and write sizing/data/*.csv.
-
-usage: python3 sizing/sweep.py
-"""
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+# the one ngspice runner, kept with the tests
+sys.path.insert(0, str(ROOT / "tests"))
+from ngspice_batch import NgspiceError, kit_library, run  # noqa: E402
+
 SIZING = ROOT / "sizing"
 DATA = SIZING / "data"
 WORK = ROOT / "build" / "sizing"
@@ -48,16 +46,6 @@ class SweepError(Exception):
     pass
 
 
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepError("PDK_ROOT is not set")
-    library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not library.is_file():
-        raise SweepError(f"{library}: no such file")
-    return library
-
-
 def read_raw(path, points):
     if not path.is_file():
         raise SweepError(f"{path}: ngspice wrote no raw file")
@@ -88,24 +76,15 @@ def read_raw(path, points):
 
 
 def run_deck(deck, folder, corner_lines, raw_name, points):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "corner.spice").write_text("\n".join(corner_lines) + "\n")
     raw = folder / raw_name
     if raw.exists():
         raw.unlink()
-    log = folder / "ngspice.log"
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise SweepError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{deck.name}: ngspice took more than {TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", output):
-        raise SweepError(f"{deck.name}: ngspice failed, see {log}")
+        output = run(deck.read_text(), folder=folder, files={"corner.spice": "\n".join(corner_lines) + "\n"},
+                     timeout=TIMEOUT)
+    except NgspiceError as error:
+        raise SweepError(f"{deck.name}: {error}") from None
+    (folder / "ngspice.log").write_text(output)
     return read_raw(raw, points), output
 
 
@@ -246,7 +225,7 @@ def main():
             print(f"sweep: {name} written")
         sweep_gate(library)
         print(f"sweep: {GATE_CORNER[0]} gate charge written")
-    except SweepError as error:
+    except (SweepError, NgspiceError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     return 0

@@ -253,6 +253,13 @@ class Sweep(unittest.TestCase):
             with self.assertRaisesRegex(sweep.SweepError, "no raw file"):
                 sweep.read_raw(Path(scratch, "sweep.raw"), 441)
 
+    def test_failed_deck_names_the_deck(self):
+        with tempfile.TemporaryDirectory() as scratch:
+            deck = Path(scratch, "broken.sp")
+            deck.write_text("broken\n.include corner.spice\nq1 a b c nosuchmodel\n.end\n")
+            with self.assertRaisesRegex(sweep.SweepError, "broken.sp"):
+                sweep.run_deck(deck, Path(scratch, "work"), ["* no corner"], "sweep.raw", 441)
+
 
 if __name__ == "__main__":
     unittest.main()
