@@ -1,10 +1,10 @@
 # Primitive characterisation
 
-The figures below come from `signoff run signoff/primitives.toml` on the
-extracted layouts, run by `.ci/run` on a fresh clone at commit b68a591.
-Mismatch rows use 40 fixed-seed samples at tt, where the kit's AGAUSS
-terms apply. The on-resistance of the transmission gate is tabulated in
-`doc/tgate_ron.md`.
+Each primitive is signed off at the generator calls below, a small, a
+medium and a large size, and is measured on its extracted layout. Mismatch
+rows use 40 fixed-seed samples at tt, where the kit's AGAUSS terms apply.
+The on-resistance of the transmission gate is tabulated in *Transmission
+gate on-resistance*.
 
 ## Signed-off sizes
 
@@ -64,3 +64,8 @@ The plates of the two capacitors see about 0.06 fF of different wiring
 coupling. Whole columns per capacitor gave -0.132 % and a plain checkerboard
 -0.319 %, so ABBA over BAAB is kept, and the row stays on the pending list
 until the track order in each channel is balanced.
+
+## Run
+
+The figures come from `signoff run signoff/primitives.toml`, run by
+`.ci/run` on a fresh clone at commit b68a591.
