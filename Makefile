@@ -24,7 +24,7 @@ NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.s
 
 .PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clean
 .PHONY: check-rings check-rings-all
-.PHONY: sizing
+.PHONY: sizing print-configs print-rings
 
 all: netlist layout signoff
 
@@ -122,6 +122,13 @@ test:
 # core devices from sizing/sizes.json, the rest from xschem/ota/sizes.json
 ota-schematics:
 	python3 xschem/ota/generate.py
+
+# .ci/run tallies its verdicts over these lists
+print-configs:
+	@echo $(CONFIGS)
+
+print-rings:
+	@echo $(RINGS)
 
 clean:
 	rm -rf build
