@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DATA = ROOT / "sizing" / "data"
 DOC = ROOT / "doc" / "sizing.md"
 SIZES = ROOT / "sizing" / "sizes.json"
+DRAWN = ROOT / "xschem" / "ota" / "sizes.json"
 COMMAND = "python3 sizing/budget.py"
 
 COLUMNS = ("l_um", "id_w_ua_um", "vgs_v", "vdsat_v", "gm_id_s_a", "gm_gds", "ft_ghz",
@@ -53,9 +54,10 @@ MET3_ENCLOSURE = 0.14
 MET3_AREA = 12.37e-18
 MET3_PERIMETER = 40.99e-18
 UNITS = range(8, 17)
-# cmfb_sc as drawn: Cc one 6 um unit, Cs' one 5 um unit, four switches of wn 1 and wp 2 per side
-CC = MIM_DENSITY * (6 + MIM_EDGE) ** 2
-CS_PRIME = MIM_DENSITY * (5 + MIM_EDGE) ** 2
+# cmfb_sc as drawn
+CMFB = json.loads(DRAWN.read_text())["cmfb_sc"]
+CC = CMFB["cc"]["units"] * MIM_DENSITY * (CMFB["cc"]["unit"] + MIM_EDGE) ** 2
+CS_PRIME = CMFB["cs_prime"]["units"] * MIM_DENSITY * (CMFB["cs_prime"]["unit"] + MIM_EDGE) ** 2
 JUNCTION = 0.39e-15
 OUTPUT_WIRING = 30e-15
 SUMMING_WIRING = 15e-15
@@ -68,7 +70,7 @@ CHANNEL_P = 3.9 * 8.854e-12 / 11.75e-9 * (0.5 - 2 * 0.0454) * 1e-12
 
 # switches, wn and wp in um at l 0.5 um; S1 is tgate_l
 SWITCHES = {"S1": (75, 150), "S1e": (10, 20), "S2": (20, 40), "SM": (25, 50)}
-CMFB_SWITCH = (1, 2)
+CMFB_SWITCH = (CMFB["switch"]["wn"], CMFB["switch"]["wp"])
 CMFB_SWITCHES_PER_SIDE = 4
 # worst Ron of tgate_l, at ss, 3.0 V, -40 C
 S1_RON = 175.2

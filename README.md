@@ -192,11 +192,11 @@ boosters and the CMFB take theirs from `xschem/ota/sizes.json`.
 
 `sizing/budget.py` recomputes the settling, noise and current budget from
 the gm/Id tables that `sizing/sweep.py` takes from the kit models
-(`make sizing`), and writes `doc/sizing.md` and `sizing/sizes.json`. The
-loop bench `benches/loop.sp` rebuilds the hold configuration around the
-OTA and measures the differential and common-mode loop gains with Tian's
-probe. The rows dc_gain and pm are judged on the schematic until the layout
-exists.
+(`make sizing`), with cmfb_sc as drawn, and writes `doc/sizing.md` and
+`sizing/sizes.json`. The loop bench `benches/loop.sp` rebuilds the hold
+configuration around the OTA and measures the differential and common-mode
+loop gains with Tian's probe. The rows dc_gain and pm are judged on the
+schematic until the layout exists.
 
 ## Commands
 
