@@ -177,8 +177,9 @@ amplifiers (`boost_p`, NMOS input, on the PMOS cascodes and `boost_n`,
 PMOS input, on the NMOS cascodes), each with its own common-mode control.
 `ota_bias` derives every bias from the 20 uA IBIAS. `cmfb_sc` is the
 switched-capacitor common-mode feedback that drives CMC. The schematics are
-written by `xschem/ota/generate.py` from the sizes in `xschem/ota/sizes.json`
-(`make ota-schematics`).
+written by `xschem/ota/generate.py` (`make ota-schematics`). The six core
+devices take the budget's sizes from `sizing/sizes.json`, and the bias, the
+boosters and the CMFB take theirs from `xschem/ota/sizes.json`.
 
 | Port | Function |
 |---|---|
@@ -191,11 +192,11 @@ written by `xschem/ota/generate.py` from the sizes in `xschem/ota/sizes.json`
 
 `sizing/budget.py` recomputes the settling, noise and current budget from
 the gm/Id tables that `sizing/sweep.py` takes from the kit models
-(`make sizing`), and writes `doc/sizing.md` and `sizing/sizes.json`. The
-loop bench `benches/loop.sp` rebuilds the hold configuration around the
-OTA and measures the differential and common-mode loop gains with Tian's
-probe. The rows dc_gain and pm are judged on the schematic until the layout
-exists.
+(`make sizing`), with cmfb_sc as drawn, and writes `doc/sizing.md` and
+`sizing/sizes.json`. The loop bench `benches/loop.sp` rebuilds the hold
+configuration around the OTA and measures the differential and common-mode
+loop gains with Tian's probe. The rows dc_gain and pm are judged on the
+schematic until the layout exists.
 
 ## Commands
 

@@ -1,10 +1,10 @@
 # Primitive characterisation
 
-The figures below come from `signoff run signoff/primitives.toml` on the
-extracted layouts, run by `.ci/run` on a fresh clone at commit b68a591.
-Mismatch rows use 40 fixed-seed samples at tt, where the kit's AGAUSS
-terms apply. The on-resistance of the transmission gate is tabulated in
-`doc/tgate_ron.md`.
+Each primitive is signed off at the generator calls below, a small, a
+medium and a large size, and is measured on its extracted layout. Mismatch
+rows use 40 fixed-seed samples at tt, where the kit's AGAUSS terms apply.
+The on-resistance of the transmission gate is tabulated in *Transmission
+gate on-resistance*.
 
 ## Signed-off sizes
 
@@ -80,12 +80,6 @@ common-centroid mirrors differ here only by the order in which their
 fingers draw their samples. The benefit of the common-centroid placement
 against a linear gradient is not measured by these rows.
 
-The nominal split ratio of mimarray_m misses its limit by 0.0006 % at ff.
-The plates of the two capacitors see about 0.06 fF of different wiring
-coupling. Whole columns per capacitor gave -0.132 % and a plain checkerboard
--0.319 %, so ABBA over BAAB is kept, and the row stays on the pending list
-until the track order in each channel is balanced.
-
 ## Split ratio of the MiM array
 
 The two capacitors of mimarray_m hold their units as ABBA over BAAB, so
@@ -100,8 +94,7 @@ With mirrored columns it reads +0.0066 % at tt, +0.0058 % at ss and
 +0.0077 % at ff. The sigma over 40 samples moved from 0.047 % to 0.068 %,
 because the samples draw their seeds in netlist order and the device order
 changed. The mirrored columns cost 2.4 % of area in mimarray_m (2103 um2)
-and 1.6 % in mimarray_l (5374 um2). These figures come from
-`signoff run signoff/primitives.toml` on the commit that mirrored the columns.
+and 1.6 % in mimarray_l (5374 um2). 
 
 ## Legal calls kept as cells
 
@@ -121,3 +114,10 @@ a signed-off cell, and all ten are DRC and LVS clean in the same run.
 | odd_diffpair_n_1 | `drogue::diffpair -type n -w 36.44 -l 2.765 -nf 4 -dummies 3 -ringwidth 0.245` |
 | odd_diffpair_n_2 | `drogue::diffpair -type n -w 13.56 -l 0.865 -nf 2 -dummies 2 -ringwidth 0.34` |
 | odd_diffpair_p | `drogue::diffpair -type p -w 8.04 -l 3.265 -nf 2 -dummies 3 -ringwidth 1.96` |
+
+## Run
+
+The mismatch figures come from `signoff run signoff/primitives.toml`, run by
+`.ci/run` on a fresh clone at commit b68a591. The split-ratio figures and
+the clean DRC and LVS of the odd_* cells come from the same command on the
+layouts of commit 6345db9.
