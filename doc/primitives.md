@@ -94,7 +94,7 @@ With mirrored columns it reads +0.0066 % at tt, +0.0058 % at ss and
 +0.0077 % at ff. The sigma over 40 samples moved from 0.047 % to 0.068 %,
 because the samples draw their seeds in netlist order and the device order
 changed. The mirrored columns cost 2.4 % of area in mimarray_m (2103 um2)
-and 1.6 % in mimarray_l (5374 um2). 
+and 1.6 % in mimarray_l (5374 um2).
 
 ## Legal calls kept as cells
 
