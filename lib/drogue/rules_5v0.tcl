@@ -1,8 +1,7 @@
-# sky130 rule values for the g5v0d10v5 devices, in microns.
-# Each entry is {value rule}; the rule names the kit's periphery rule that
-# the value comes from, as Magic's full DRC reports it.
-
 namespace eval drogue {
+
+    # g5v0d10v5 rules in microns, each {value rule} with the rule named as
+    # Magic's full DRC reports it
     variable rules
     array set rules {
         grid              {0.005 x.1b}
