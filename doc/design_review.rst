@@ -302,7 +302,9 @@ in the row.
        probably not two-pole, which is not shown yet. With the real loads
        (71.7 to 78.7 deg) the step does not overshoot, as expected.
      - Kept as a listed miss in ``tests/test_loop.py``. The hold-load case of
-       the same test passes.
+       the same test passes. The test runs on the testbench's own
+       netlist, whose devices carry diffusion areas, and reads 48.8 deg,
+       19 % and 9.3 % there.
      - ``tests/test_loop.py``
      - listed miss
    * - B4
@@ -311,7 +313,7 @@ in the row.
        11 times the input there and multiplies the input pair's gate-drain
        capacitance. dc_gain is the loop gain divided by that factor.
      - The open-loop gain with the same DC paths agrees within 2 dB (it is
-       read at 10 Hz, below the open-loop pole near 580 Hz).
+       read at 10 Hz, below the open-loop pole near 1.2 kHz).
      - ``tests/test_loop.py``
      - in force
    * - B5

@@ -25,9 +25,10 @@ def kit_library():
     return path
 
 
-def testbench(name, params=None, corner="tt", temp=None, title=None):
+def testbench(name, params=None, corner="tt", temp=None, title=None, control=None):
     """The xschem netlist of xschem/tb/NAME.sch as a deck on the kit's models,
-    with .param lines after the testbench's own, which therefore win."""
+    with .param lines after the testbench's own, which therefore win.  Given
+    control, those commands stand in for the testbench's own .control block."""
     netlist = NETLISTS / f"{name}.spice"
     if not netlist.is_file():
         raise NgspiceError(f"netlist missing: {netlist} (make netlist)")
@@ -36,6 +37,12 @@ def testbench(name, params=None, corner="tt", temp=None, title=None):
     if not ends:
         raise NgspiceError(f"{netlist.name} has no .end line")
     body = lines[1:ends[-1]]
+    if control is not None:
+        words = [line.strip().lower() for line in body]
+        if words.count(".control") != 1 or words.count(".endc") != 1:
+            raise NgspiceError(f"{netlist.name} does not hold exactly one .control block")
+        start, end = words.index(".control"), words.index(".endc")
+        body = body[:start + 1] + control.strip().splitlines() + body[end:]
     head = [title or f"{name} for a test", f".lib {kit_library()} {corner}"]
     if temp is not None:
         head.append(f".temp {temp}")

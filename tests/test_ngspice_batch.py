@@ -1,6 +1,11 @@
+import shutil
+import tempfile
 import unittest
+from pathlib import Path
+from unittest import mock
 
-from ngspice_batch import NgspiceError, figures, run
+import ngspice_batch
+from ngspice_batch import NgspiceError, figures, run, testbench
 
 DIVIDER = """divider
 v1 top 0 3
@@ -40,6 +45,31 @@ class Runner(unittest.TestCase):
 
     def test_last_value_is_read(self):
         self.assertEqual(figures("vmid = 1\nother = x y\nvmid = 2", ["vmid"]), {"vmid": 2.0})
+
+
+class Testbench(unittest.TestCase):
+    def setUp(self):
+        folder = Path(tempfile.mkdtemp(prefix="netlists-"))
+        self.addCleanup(shutil.rmtree, folder, ignore_errors=True)
+        (folder / "tb_divider.spice").write_text(DIVIDER.replace("v1 top 0 3", "v1 top 0 {top}\n.param top=3"))
+        (folder / "tb_plain.spice").write_text("plain\nr1 a 0 1k\n.end\n")
+        patch = mock.patch.object(ngspice_batch, "NETLISTS", folder)
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def test_later_parameter_wins(self):
+        output = run(testbench("tb_divider", {"top": 6}))
+        self.assertAlmostEqual(figures(output, ["vmid"])["vmid"], 4.0, places=9)
+
+    def test_control_stands_in(self):
+        output = run(testbench("tb_divider", control="op\nlet vtop = v(top)\nprint vtop"))
+        self.assertAlmostEqual(figures(output, ["vtop"])["vtop"], 3.0, places=9)
+        with self.assertRaises(NgspiceError):
+            figures(output, ["vmid"])
+
+    def test_control_without_block_fails(self):
+        with self.assertRaises(NgspiceError):
+            testbench("tb_plain", control="op")
 
 
 if __name__ == "__main__":

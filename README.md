@@ -191,11 +191,30 @@ written by `xschem/ota/generate.py` from the sizes in `xschem/ota/sizes.json`
 
 `sizing/budget.py` recomputes the settling, noise and current budget from
 the gm/Id tables that `sizing/sweep.py` takes from the kit models
-(`make sizing`), and writes `doc/sizing.md` and `sizing/sizes.json`. The
-loop bench `benches/loop.sp` rebuilds the hold configuration around the
-OTA and measures the differential and common-mode loop gains with Tian's
-probe. The rows dc_gain and pm are judged on the schematic until the layout
-exists.
+(`make sizing`), and writes `doc/sizing.md` and `sizing/sizes.json`.
+
+The testbench `xschem/tb/tb_loop.sch` rebuilds the flip-around
+configuration around the OTA and measures the differential and
+common-mode loop gains with Tian's probe. It places ota_fcgb, cmfb_sc,
+mimarray_cs and the switches tgate_s1e, tgate_s2, tgate_sm and tgate_l by
+their symbols, which print each cell's own name as signoff requires. Both
+loop benches of `signoff/sha.toml` run its netlist
+`build/netlist/tb_loop.spice`, and the row pm_sample sets hold = 0 in its
+`at`, which puts the switches in the sampling phase. The rows dc_gain and
+pm are judged on the schematic until the layout exists.
+
+| Parameter | Default | Sets |
+|---|---|---|
+| hold | 1 | 1 for the hold phase (P2 on), 0 for the sampling phase (P1 on) |
+| cload | 1p | load behind each merge switch SM |
+| drive | 0 | differential AC drive in series with the op-amp inputs, for the open-loop gain |
+| step | 0 | differential step at 5 ns in series with the op-amp inputs |
+
+In hold the summing nodes reach DC through 1 GH inductors, which are open
+at 1 kHz and above. An ideal switch on P2 opens these paths in the
+sampling phase, where S1e closes the loop, because an inductor across S1e
+moved pm_sample by up to 0.4 deg. `tests/test_loop.py` runs the
+testbench through `tests/ngspice_batch.py` with these parameters.
 
 ## Commands
 
