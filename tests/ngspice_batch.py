@@ -42,11 +42,12 @@ def without_subcircuits(lines):
     return kept
 
 
-def testbench(name, params=None, corner="tt", temp=None, title=None, cells=None):
+def testbench(name, params=None, corner="tt", temp=None, title=None, cells=None, control=None):
     """The xschem netlist of xschem/tb/NAME.sch as a deck on the kit's models,
     with .param lines after the testbench's own, which therefore win.  Given
     cells, the subcircuits that xschem wrote into the netlist give way to that
-    text; with corner None, the kit is left out."""
+    text; with corner None, the kit is left out.  Given control, those
+    commands stand in for the testbench's own .control block."""
     netlist = NETLISTS / f"{name}.spice"
     if not netlist.is_file():
         raise NgspiceError(f"netlist missing: {netlist} (make netlist)")
@@ -55,6 +56,12 @@ def testbench(name, params=None, corner="tt", temp=None, title=None, cells=None)
     if not ends:
         raise NgspiceError(f"{netlist.name} has no .end line")
     body = lines[1:ends[-1]]
+    if control is not None:
+        words = [line.strip().lower() for line in body]
+        if words.count(".control") != 1 or words.count(".endc") != 1:
+            raise NgspiceError(f"{netlist.name} does not hold exactly one .control block")
+        start, end = words.index(".control"), words.index(".endc")
+        body = body[:start + 1] + control.strip().splitlines() + body[end:]
     if cells is not None:
         body = without_subcircuits(body) + cells.strip().splitlines()
     head = [title or f"{name} for a test"]
