@@ -2,7 +2,8 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1"}
+template="name=xdut"
+schematic=tgate_sm.sch}
 V {}
 S {}
 E {}
