@@ -18,9 +18,13 @@ CONFIGS = primitives sha comparator
 
 SHA_CELLS = ota_fcgb cmfb_sc tgate_s1e tgate_s2 tgate_sm mimarray_cs
 
+# ota_fcgb with its booster loops broken out, for the loop benches only
+OPEN_CELLS = ota_fcgb_open
+
 TESTBENCHES = $(patsubst xschem/tb/%.sch,build/netlist/%.spice,$(wildcard xschem/tb/tb_*.sch))
 
-NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.spice) $(TESTBENCHES)
+NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.spice) $(OPEN_CELLS:%=build/netlist/%.spice) \
+           $(TESTBENCHES)
 
 .PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clean
 .PHONY: check-rings check-rings-all
@@ -35,8 +39,14 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/*.sch
 	$(XSCHEM) -o build/netlist $< >build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
 
+# netlisted as the cells they open are, so that the benches see the same devices
+$(OPEN_CELLS:%=build/netlist/%.spice): build/netlist/%.spice: xschem/tb/%.sch xschem/tb/*.sch xschem/tb/*.sym xschem/*.sym xschem/*.sch
+	@mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist $< >build/netlist/$*.out 2>&1 || { cat build/netlist/$*.out; exit 1; }
+	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
+
 # testbenches are netlisted as top-level decks, without lvs_netlist
-build/netlist/tb_%.spice: xschem/tb/tb_%.sch xschem/tb/*.sym xschem/*.sym xschem/*.sch
+build/netlist/tb_%.spice: xschem/tb/tb_%.sch xschem/tb/*.sch xschem/tb/*.sym xschem/*.sym xschem/*.sch
 	@mkdir -p build/netlist
 	$(XSCHEM_TB) -o build/netlist $< >build/netlist/tb_$*.out 2>&1 || { cat build/netlist/tb_$*.out; exit 1; }
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }

@@ -16,7 +16,8 @@ VERSION = 'v {xschem version=3.4.5 file_version=1.2}'
 PARAMETERS = {'mos_n.sym': 'w l nf', 'mos_p.sym': 'w l nf', 'diffpair_n.sym': 'wa wb l nf',
               'diffpair_p.sym': 'wa wb l nf', 'mirror_n.sym': 'wa wb l nfa nfb', 'mirror_p.sym': 'wa wb l nfa nfb',
               'tgate.sym': 'wn wp l nf', 'mimarray.sym': 'unit',
-              'ota_bias.sym': '', 'boost_n.sym': '', 'boost_p.sym': '', 'ota_fcgb.sym': '', 'cmfb_sc.sym': ''}
+              'ota_bias.sym': '', 'boost_n.sym': '', 'boost_p.sym': '', 'ota_fcgb.sym': '', 'cmfb_sc.sym': '',
+              'tb/boost_n_open.sym': '', 'tb/boost_p_open.sym': ''}
 
 
 def pins(symbol):
@@ -135,59 +136,86 @@ cell('ota_bias', inout('VDD', 'VSS') + inputs('IBIAS') + outputs('VBP', 'VCN', '
     nmos('x11', bias['reference'], 'VREF', 'VREF', 'VSS'),
 ])
 
-boost = own['boost_n']
-cell('boost_n', inout('VDD', 'VSS') + inputs('INP', 'INN', 'VBN', 'VBP', 'VCN') + outputs('OUTP', 'OUTN'), [
-    pmos('x1', boost['tail'], 'T', 'VBP', 'VDD'),
-    pair('x2', 'diffpair_p.sym', boost['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VDD'),
-    nmos('x3', boost['sink'], 'FA', 'VBN', 'VSS'),
-    nmos('x4', boost['sink'], 'FB', 'VBN', 'VSS'),
-    nmos('x5', boost['cascode'], 'OUTN', 'VCN', 'FA'),
-    nmos('x6', boost['cascode'], 'OUTP', 'VCN', 'FB'),
-    pmos('x7', boost['load'], 'OUTN', 'VL', 'VDD'),
-    pmos('x8', boost['load'], 'OUTP', 'VL', 'VDD'),
-    pair('x9', 'diffpair_n.sym', boost['common_mode_pair'], 'VDD', 'VL', 'OUTP', 'VCN', 'TC1', 'VSS'),
-    pair('x10', 'diffpair_n.sym', boost['common_mode_pair'], 'VDD', 'VL', 'OUTN', 'VCN', 'TC2', 'VSS'),
-    nmos('x11', boost['common_mode_tail'], 'TC1', 'VBN', 'VSS'),
-    nmos('x12', boost['common_mode_tail'], 'TC2', 'VBN', 'VSS'),
-    pmos('x13', boost['diode'], 'VL', 'VL', 'VDD'),
-])
+def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
+    return [
+        pmos('x1', size['tail'], 'T', 'VBP', 'VDD'),
+        pair('x2', 'diffpair_p.sym', size['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VDD'),
+        nmos('x3', size['sink'], 'FA', 'VBN', 'VSS'),
+        nmos('x4', size['sink'], 'FB', 'VBN', 'VSS'),
+        nmos('x5', size['cascode'], 'OUTN', 'VCN', 'FA'),
+        nmos('x6', size['cascode'], 'OUTP', 'VCN', 'FB'),
+        pmos('x7', size['load'], 'OUTN', 'VL', 'VDD'),
+        pmos('x8', size['load'], 'OUTP', 'VL', 'VDD'),
+        pair('x9', 'diffpair_n.sym', size['common_mode_pair'], 'VDD', 'VL', sense_p, 'VCN', 'TC1', 'VSS'),
+        pair('x10', 'diffpair_n.sym', size['common_mode_pair'], 'VDD', 'VL', sense_n, 'VCN', 'TC2', 'VSS'),
+        nmos('x11', size['common_mode_tail'], 'TC1', 'VBN', 'VSS'),
+        nmos('x12', size['common_mode_tail'], 'TC2', 'VBN', 'VSS'),
+        pmos('x13', size['diode'], 'VL', 'VL', 'VDD'),
+    ]
 
-boost = own['boost_p']
-cell('boost_p', inout('VDD', 'VSS') + inputs('INP', 'INN', 'VBN', 'VBP', 'VCP') + outputs('OUTP', 'OUTN'), [
-    nmos('x1', boost['tail'], 'T', 'VBN', 'VSS'),
-    pair('x2', 'diffpair_n.sym', boost['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VSS'),
-    pmos('x3', boost['source'], 'FA', 'VBP', 'VDD'),
-    pmos('x4', boost['source'], 'FB', 'VBP', 'VDD'),
-    pmos('x5', boost['cascode'], 'OUTN', 'VCP', 'FA'),
-    pmos('x6', boost['cascode'], 'OUTP', 'VCP', 'FB'),
-    nmos('x7', boost['load'], 'OUTN', 'VL', 'VSS'),
-    nmos('x8', boost['load'], 'OUTP', 'VL', 'VSS'),
-    pair('x9', 'diffpair_p.sym', boost['common_mode_pair'], 'VSS', 'VL', 'OUTP', 'VCP', 'TC1', 'VDD'),
-    pair('x10', 'diffpair_p.sym', boost['common_mode_pair'], 'VSS', 'VL', 'OUTN', 'VCP', 'TC2', 'VDD'),
-    pmos('x11', boost['common_mode_tail'], 'TC1', 'VBP', 'VDD'),
-    pmos('x12', boost['common_mode_tail'], 'TC2', 'VBP', 'VDD'),
-    nmos('x13', boost['diode'], 'VL', 'VL', 'VSS'),
-])
 
-cell('ota_fcgb', inout('VDD', 'VSS') + inputs('IBIAS', 'INP', 'INN') + outputs('OUTP', 'OUTN') + inputs('CMC')
-     + outputs('VREF'), [
-    block('xbias', 'ota_bias.sym', VDD='VDD', VSS='VSS', IBIAS='IBIAS', VBP='VBP', VCN='VCN', VCP='VCP',
-          VREF='VREF'),
-    pair('xin', 'diffpair_n.sym', core['input_pair'], 'FN', 'FP', 'INP', 'INN', 'TAIL', 'VSS'),
-    nmos('xtail', core['tail'], 'TAIL', 'IBIAS', 'VSS'),
-    pmos('xsrcp', core['source_p'], 'FP', 'VBP', 'VDD'),
-    pmos('xsrcn', core['source_p'], 'FN', 'VBP', 'VDD'),
-    pmos('xcpp', core['cascode_p'], 'OUTP', 'GCPP', 'FP'),
-    pmos('xcpn', core['cascode_p'], 'OUTN', 'GCPN', 'FN'),
-    nmos('xcnp', core['cascode_n'], 'OUTP', 'GCNP', 'SP'),
-    nmos('xcnn', core['cascode_n'], 'OUTN', 'GCNN', 'SN'),
-    nmos('xsinkp', core['sink_n'], 'SP', 'CMC', 'VSS'),
-    nmos('xsinkn', core['sink_n'], 'SN', 'CMC', 'VSS'),
-    block('xbn', 'boost_n.sym', VDD='VDD', VSS='VSS', INP='SN', INN='SP', VBN='IBIAS', VBP='VBP', VCN='VCN',
-          OUTP='GCNP', OUTN='GCNN'),
-    block('xbp', 'boost_p.sym', VDD='VDD', VSS='VSS', INP='FN', INN='FP', VBN='IBIAS', VBP='VBP', VCP='VCP',
-          OUTP='GCPP', OUTN='GCPN'),
-])
+def boost_p(size, sense_p='OUTP', sense_n='OUTN'):
+    return [
+        nmos('x1', size['tail'], 'T', 'VBN', 'VSS'),
+        pair('x2', 'diffpair_n.sym', size['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VSS'),
+        pmos('x3', size['source'], 'FA', 'VBP', 'VDD'),
+        pmos('x4', size['source'], 'FB', 'VBP', 'VDD'),
+        pmos('x5', size['cascode'], 'OUTN', 'VCP', 'FA'),
+        pmos('x6', size['cascode'], 'OUTP', 'VCP', 'FB'),
+        nmos('x7', size['load'], 'OUTN', 'VL', 'VSS'),
+        nmos('x8', size['load'], 'OUTP', 'VL', 'VSS'),
+        pair('x9', 'diffpair_p.sym', size['common_mode_pair'], 'VSS', 'VL', sense_p, 'VCP', 'TC1', 'VDD'),
+        pair('x10', 'diffpair_p.sym', size['common_mode_pair'], 'VSS', 'VL', sense_n, 'VCP', 'TC2', 'VDD'),
+        pmos('x11', size['common_mode_tail'], 'TC1', 'VBP', 'VDD'),
+        pmos('x12', size['common_mode_tail'], 'TC2', 'VBP', 'VDD'),
+        nmos('x13', size['diode'], 'VL', 'VL', 'VSS'),
+    ]
+
+
+def ota_fcgb(booster_n, booster_p):
+    return [
+        block('xbias', 'ota_bias.sym', VDD='VDD', VSS='VSS', IBIAS='IBIAS', VBP='VBP', VCN='VCN', VCP='VCP',
+              VREF='VREF'),
+        pair('xin', 'diffpair_n.sym', core['input_pair'], 'FN', 'FP', 'INP', 'INN', 'TAIL', 'VSS'),
+        nmos('xtail', core['tail'], 'TAIL', 'IBIAS', 'VSS'),
+        pmos('xsrcp', core['source_p'], 'FP', 'VBP', 'VDD'),
+        pmos('xsrcn', core['source_p'], 'FN', 'VBP', 'VDD'),
+        pmos('xcpp', core['cascode_p'], 'OUTP', 'GCPP', 'FP'),
+        pmos('xcpn', core['cascode_p'], 'OUTN', 'GCPN', 'FN'),
+        nmos('xcnp', core['cascode_n'], 'OUTP', 'GCNP', 'SP'),
+        nmos('xcnn', core['cascode_n'], 'OUTN', 'GCNN', 'SN'),
+        nmos('xsinkp', core['sink_n'], 'SP', 'CMC', 'VSS'),
+        nmos('xsinkn', core['sink_n'], 'SN', 'CMC', 'VSS'),
+        booster_n,
+        booster_p,
+    ]
+
+
+booster_ports = inout('VDD', 'VSS') + inputs('INP', 'INN', 'VBN', 'VBP')
+ota_ports = (inout('VDD', 'VSS') + inputs('IBIAS', 'INP', 'INN') + outputs('OUTP', 'OUTN') + inputs('CMC')
+             + outputs('VREF'))
+booster_n = dict(VDD='VDD', VSS='VSS', INP='SN', INN='SP', VBN='IBIAS', VBP='VBP', VCN='VCN')
+booster_p = dict(VDD='VDD', VSS='VSS', INP='FN', INN='FP', VBN='IBIAS', VBP='VBP', VCP='VCP')
+
+cell('boost_n', booster_ports + inputs('VCN') + outputs('OUTP', 'OUTN'), boost_n(own['boost_n']))
+cell('boost_p', booster_ports + inputs('VCP') + outputs('OUTP', 'OUTN'), boost_p(own['boost_p']))
+cell('ota_fcgb', ota_ports, ota_fcgb(block('xbn', 'boost_n.sym', **booster_n, OUTP='GCNP', OUTN='GCNN'),
+                                     block('xbp', 'boost_p.sym', **booster_p, OUTP='GCPP', OUTN='GCPN')))
+
+# testbench only: each booster loop opened between its outputs and the cascode gates, and between its outputs
+# and its sense-pair gates
+cell('tb/boost_n_open', booster_ports + inputs('VCN') + outputs('OUTP', 'OUTN') + inputs('SENSEP', 'SENSEN'),
+     boost_n(own['boost_n'], 'SENSEP', 'SENSEN'))
+cell('tb/boost_p_open', booster_ports + inputs('VCP') + outputs('OUTP', 'OUTN') + inputs('SENSEP', 'SENSEN'),
+     boost_p(own['boost_p'], 'SENSEP', 'SENSEN'))
+breaks = []
+for booster, gates in (('BN', ('GCNP', 'GCNN')), ('BP', ('GCPP', 'GCPN'))):
+    breaks += outputs(f'{booster}_OUTP', f'{booster}_OUTN') + inputs(*gates, f'{booster}_SENSEP', f'{booster}_SENSEN')
+cell('tb/ota_fcgb_open', ota_ports + breaks, ota_fcgb(
+    block('xbn', 'tb/boost_n_open.sym', **booster_n, OUTP='BN_OUTP', OUTN='BN_OUTN', SENSEP='BN_SENSEP',
+          SENSEN='BN_SENSEN'),
+    block('xbp', 'tb/boost_p_open.sym', **booster_p, OUTP='BP_OUTP', OUTN='BP_OUTN', SENSEP='BP_SENSEP',
+          SENSEN='BP_SENSEN')))
 
 feedback = own['cmfb_sc']
 capacitors = []

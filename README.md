@@ -217,6 +217,21 @@ sampling phase, where S1e closes the loop, because an inductor across S1e
 moved pm_sample by up to 0.4 deg. `tests/test_loop.py` runs the
 testbench through `tests/ngspice_batch.py` with these parameters.
 
+Every loop inside the OTA has its own rows as well. `xschem/ota/generate.py`
+also writes `ota_fcgb_open` with `boost_n_open` and `boost_p_open` into
+`xschem/tb/`, from the same device lists as the real cells. Each booster's
+outputs come out apart from the cascode gates they drive (BN_OUTP against
+GCNP and so on) and apart from its sense-pair gates (BN_SENSEP and so on).
+The testbench `xschem/tb/tb_boost_loop.sch` is the configuration of
+tb_loop, with the same parameters, around `ota_fcgb_open`. It closes every
+break through the zero-volt source of a Tian probe, and its control block
+excites one break at a time: the main outputs, then each booster's
+differential and common-mode loop. It prints each loop's phase margin and
+each booster's unity-gain frequency over the main loop's and over the
+frequency at which the main loop's phase reaches -135 deg.
+`signoff/sha.toml` lists `ota_fcgb_open` as a cell, so that signoff
+netlists it as it does ota_fcgb, and judges its rows on the schematic.
+
 ## Commands
 
 | Command | Does |
