@@ -123,7 +123,7 @@ Findings of the design review
        calculation from the kit's model card and must agree within 20 %.
        The sizing report gives 1.48 pF of switch gates in both channels and
        0.106 mA of clock current at ff, 3.6 V (drivers estimated as much
-       again), and 2.41 mA for the cell. The tone bench's idd_ma at ff and
+       again), and 2.51 mA for the cell. The tone bench's idd_ma at ff and
        its THD at ss come with the SHA and are not run yet.
      - switch met, open for idd_ma and THD
    * - R6
@@ -280,8 +280,8 @@ in the row.
        row looks at it.
      - The project's row pm_sample runs the loop bench in the sampling
        phase (S1e and S1 on, S2 and SM open, no load) at every corner and
-       vertex. On the schematic its worst margin is 71.2 deg at ff, -40 C,
-       3.0 V (``signoff sim signoff/sha.toml loop_sample --schematic``).
+       vertex. On the schematic its worst margin is 73.1 deg at ff, -40 C,
+       3.0 V (``signoff run signoff/sha.toml``, after B10).
        The step bench must still show both phases settling.
      - ``pm_sample`` in ``signoff/sha.toml``, then the step bench
      - met on the schematic
@@ -301,12 +301,14 @@ in the row.
        there. The loop with the gain-boost doublets and the Cs network is
        probably not two-pole, which is not shown yet. With the real loads
        (71.7 to 78.7 deg) the step does not overshoot, as expected.
-     - Kept as a listed miss in ``tests/test_loop.py``. The hold-load case of
-       the same test passes. The test runs on the testbench's own
-       netlist, whose devices carry diffusion areas, and reads 48.8 deg,
-       19 % and 9.3 % there.
+     - Kept as a listed miss in ``tests/test_loop.py`` until B10. The
+       hold-load case of the same test passes. The test runs on the
+       testbench's own netlist, whose devices carry diffusion areas, and
+       read 48.8 deg, 19 % and 9.3 % there. Since B10 it reads 51.3 deg,
+       16.9 % and 9.3 %, 7.6 % apart against the 8.0 % it allows, so the
+       case passes by a small margin and the gap is still not explained.
      - ``tests/test_loop.py``
-     - listed miss
+     - passes narrowly
    * - B4
      - The loop bench's feedback factor at 1 kHz reads 0.70 to 0.75,
        against 0.859 in the budget, because the folding node swings about
@@ -318,7 +320,7 @@ in the row.
      - in force
    * - B5
      - The unboosted gain is lower than the plan's 60 to 70 dB. With
-       boost_n's output cut off the worst dc_gain is 66.97 dB, and with
+       boost_n's output cut off the worst dc_gain is 66.92 dB, and with
        boost_p's 48 to 55 dB were read on the first design.
      - None needed. boost_open is caught by dc_gain.
      - The boost_open fault run.
@@ -377,3 +379,52 @@ in the row.
        and box corners are read as decimals.
      - ``Names`` in ``tests/test_generators.py``
      - fixed
+   * - B10
+     - A flip-around hold channel on these schematics settled a held 1 V
+       step in 34 ns at ss, 3.0 V, -40 C against the 15 ns row. The error
+       rang at about 105 MHz and followed the common mode of boost_n's
+       outputs. Each booster's common-mode loop had two poles, at the load
+       diode and at the outputs. Broken at its sense input, boost_n's loop
+       read 13.4 deg at 95 MHz (ss, -40 C), 14.2 deg at tt, 18.1 deg at ss,
+       125 C and 14.5 deg at ff, -40 C, and boost_p's about 27 deg
+       everywhere. The main loop bench probes only the main outputs and
+       closes the main common mode ideally, so it read 74 and 83 deg while
+       these loops rang. The booster testbench read worst margins of
+       11.9 deg (boost_n) and 26.0 deg (boost_p), and boost_n's unity-gain
+       frequency was 0.98 times the main loop's at ss, -40 C, 3.0 V, below
+       Bult and Geelen's lower bound.
+     - Each sensed output drives two sense pairs whose output-side halves
+       drain into OUTP and OUTN alike, so the pairs return the common mode
+       only and the loop has one pole, at the outputs. The reference halves
+       drain to the rail, and the load diode takes a fixed current from VBN
+       (VBP) cascoded by VCN (VCP), drawn in boost_n as one sink finger so
+       that it tracks the folding current. The sense tails carry 20 uA,
+       because at 10 uA boost_p's pairs reached 0.12 of their tail on 40
+       mismatch samples. The boosters' cascodes are 0.5 um long, boost_n's
+       input pair is twice as wide and boost_p runs 20 % more tail current,
+       which places both above the main loop's bandwidth. The change
+       proposed with the issue drew each output-side device as a pair of
+       single fingers, which ``drogue::diffpair`` does not draw. Its 2 um
+       long reference tracks the folding current poorly, and with it the
+       present pairs reached 0.20 of their tail at ss, -40 C, 3.6 V. The worst margins are now 94.7 deg (boost_n) and
+       94.9 deg (boost_p) in common mode and 74.9 and 61.8 deg in
+       differential mode, dc_gain falls from 97.1 to 89.8 dB, and one
+       channel's OTA draws 1.250 mA instead of 1.169 mA at tt.
+     - The rows pm_boost_n, pm_boost_p and their _cm, _bandwidth, _pole,
+       _sense and _sense_mc rows in ``signoff/sha.toml``, on the testbench
+       ``xschem/tb/tb_boost_loop.sch`` with ``ota_fcgb_open``, and then the
+       step bench for the held step.
+     - met on the schematic, open for the step bench
+   * - B11
+     - With the new boosters the closed-loop step of ``tests/test_loop.py``
+       stopped 1.2 ps into the transient (timestep too small), where the
+       loop testbench feeds CMC from its ideal sense source through 1 GH.
+       The boost_n proposed with the issue stops the same way, and the old
+       boosters did not. With 1 GOhm in place of the inductor the run
+       completes, and at tt every probed loop stays below -22 dB above
+       3 GHz, so the stop is taken as numerical.
+     - The step run puts 1 GOhm in place of that inductor, as the test did
+       before the testbench was converted. The AC benches keep the
+       inductor, which is open at 1 kHz.
+     - ``tests/test_loop.py``
+     - in force

@@ -91,7 +91,7 @@ def render(designs, chosen, met, gate):
         "|---|---|",
         f"| tail, per OTA | {design.tail * 1e3:.3f} |",
         f"| folded branch, each of two per OTA | {design.branch * 1e3:.3f} |",
-        f"| boosters, two per OTA (*estimate*) | {2 * BOOSTER_CURRENT * 1e3:.3f} |",
+        f"| boosters, two per OTA, as drawn | {2 * BOOSTER_CURRENT * 1e3:.3f} |",
         f"| one OTA | {current['ota'] * 1e3:.3f} |",
         f"| clocks at ff, 3.6 V | {clock * 1e3:.3f} |",
         f"| bias (*estimate*) | {BIAS_CURRENT * 1e3:.3f} |",

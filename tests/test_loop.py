@@ -7,6 +7,8 @@ from ngspice_batch import NgspiceError, figures, run, testbench
 # reads leave out, so these figures sit a little apart from signoff's
 TESTBENCH = "tb_loop"
 
+CMC_INDUCTOR = "lcm cmset cmc 1G m=1"
+
 GAIN_TOLERANCE_DB = 2.0
 PM_ERROR_DEG = 20.0
 FLAT_OVERSHOOT = 0.01
@@ -68,7 +70,14 @@ def open_loop_gain_db():
 
 def step_overshoot(load="1p"):
     # 1 mV on each gate, so 2 mV between them
-    output = run(testbench(TESTBENCH, {"cload": load, "step": "2m"}, title="closed-loop step", control=STEP))
+    deck = testbench(TESTBENCH, {"cload": load, "step": "2m"}, title="closed-loop step", control=STEP)
+
+    # with the boosters' own common-mode loops as fast as they are, the 1 GH inductor into CMC stops the
+    # transient within its first picoseconds (timestep too small), so the step run feeds CMC through 1 GOhm,
+    # which carries no dc current and is open over 40 ns
+    if deck.count(CMC_INDUCTOR) != 1:
+        raise NgspiceError(f"{CMC_INDUCTOR!r} not found once in {TESTBENCH}")
+    output = run(deck.replace(CMC_INDUCTOR, "rcm cmset cmc 1G"))
     return figures(output, ["step_overshoot"])["step_overshoot"]
 
 
@@ -107,10 +116,10 @@ class SecondSimulation(unittest.TestCase):
         self.assertLess(abs(measured - expected), FLAT_OVERSHOOT,
                         f"pm {self.loop['pm_deg']:.1f} deg, overshoot {measured:.4f}, expected {expected:.4f}")
 
-    # listed miss: with the budget's sizes the probe reads 48.8 deg here, which a two-pole loop would turn
-    # into 19 % overshoot, and the step overshoots 9.3 %.  The likely cause is that this loop is not
-    # two-pole (gain-boost doublets, the Cs network); that is not shown yet
-    @unittest.expectedFailure
+    # passes narrowly: the probe reads 51.3 deg here, which a two-pole loop would turn into 16.9 % overshoot,
+    # and the step overshoots 9.3 %, 7.6 % apart against 8.0 % allowed.  Before the boosters' common-mode
+    # loops were mended it read 48.8 deg and failed.  The gap is not explained yet (gain-boost doublets,
+    # the Cs network)
     def test_pm_against_overshoot_light_load(self):
         # with 10 fF in place of the 1 pF loads the margin falls near 60 deg, where overshoot is sensitive to it
         loop = loop_figures("10f")

@@ -146,11 +146,19 @@ def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
         nmos('x6', size['cascode'], 'OUTP', 'VCN', 'FB'),
         pmos('x7', size['load'], 'OUTN', 'VL', 'VDD'),
         pmos('x8', size['load'], 'OUTP', 'VL', 'VDD'),
-        pair('x9', 'diffpair_n.sym', size['common_mode_pair'], 'VDD', 'VL', sense_p, 'VCN', 'TC1', 'VSS'),
-        pair('x10', 'diffpair_n.sym', size['common_mode_pair'], 'VDD', 'VL', sense_n, 'VCN', 'TC2', 'VSS'),
+
+        # common-mode sense: each sensed output has a pair into either output, so the difference cancels
+        pair('x9', 'diffpair_n.sym', size['common_mode_pair'], 'OUTP', 'VDD', sense_p, 'VCN', 'TC1', 'VSS'),
+        pair('x10', 'diffpair_n.sym', size['common_mode_pair'], 'OUTN', 'VDD', sense_n, 'VCN', 'TC2', 'VSS'),
         nmos('x11', size['common_mode_tail'], 'TC1', 'VBN', 'VSS'),
         nmos('x12', size['common_mode_tail'], 'TC2', 'VBN', 'VSS'),
         pmos('x13', size['diode'], 'VL', 'VL', 'VDD'),
+        pair('x14', 'diffpair_n.sym', size['common_mode_pair'], 'OUTN', 'VDD', sense_p, 'VCN', 'TC1', 'VSS'),
+        pair('x15', 'diffpair_n.sym', size['common_mode_pair'], 'OUTP', 'VDD', sense_n, 'VCN', 'TC2', 'VSS'),
+
+        # fixed current for the load diode, drawn as one sink finger so that it tracks the folding current
+        nmos('x16', size['reference'], 'RL', 'VBN', 'VSS'),
+        nmos('x17', size['reference_cascode'], 'VL', 'VCN', 'RL'),
     ]
 
 
@@ -164,11 +172,19 @@ def boost_p(size, sense_p='OUTP', sense_n='OUTN'):
         pmos('x6', size['cascode'], 'OUTP', 'VCP', 'FB'),
         nmos('x7', size['load'], 'OUTN', 'VL', 'VSS'),
         nmos('x8', size['load'], 'OUTP', 'VL', 'VSS'),
-        pair('x9', 'diffpair_p.sym', size['common_mode_pair'], 'VSS', 'VL', sense_p, 'VCP', 'TC1', 'VDD'),
-        pair('x10', 'diffpair_p.sym', size['common_mode_pair'], 'VSS', 'VL', sense_n, 'VCP', 'TC2', 'VDD'),
+
+        # common-mode sense: each sensed output has a pair into either output, so the difference cancels
+        pair('x9', 'diffpair_p.sym', size['common_mode_pair'], 'OUTP', 'VSS', sense_p, 'VCP', 'TC1', 'VDD'),
+        pair('x10', 'diffpair_p.sym', size['common_mode_pair'], 'OUTN', 'VSS', sense_n, 'VCP', 'TC2', 'VDD'),
         pmos('x11', size['common_mode_tail'], 'TC1', 'VBP', 'VDD'),
         pmos('x12', size['common_mode_tail'], 'TC2', 'VBP', 'VDD'),
         nmos('x13', size['diode'], 'VL', 'VL', 'VSS'),
+        pair('x14', 'diffpair_p.sym', size['common_mode_pair'], 'OUTN', 'VSS', sense_p, 'VCP', 'TC1', 'VDD'),
+        pair('x15', 'diffpair_p.sym', size['common_mode_pair'], 'OUTP', 'VSS', sense_n, 'VCP', 'TC2', 'VDD'),
+
+        # fixed current for the load diode
+        pmos('x16', size['reference'], 'RL', 'VBP', 'VDD'),
+        pmos('x17', size['reference_cascode'], 'VL', 'VCP', 'RL'),
     ]
 
 

@@ -237,7 +237,32 @@ C {code_shown.sym} -620 280 0 0 {name=control only_toplevel=false value=".contro
 set num_threads=1
 op
 
-
+* smallest share of a common-mode sense pair's tail current in either half, nominally 0.5
+let boost_n_sense_share = 0.5
+foreach pair x9 x10 x14 x15
+  let sense = @m.xota.xbn.\{$pair\}.xma.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let reference = @m.xota.xbn.\{$pair\}.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let share = sense / (sense + reference)
+  if share < boost_n_sense_share
+    let boost_n_sense_share = share
+  end
+  if 1 - share < boost_n_sense_share
+    let boost_n_sense_share = 1 - share
+  end
+end
+let boost_p_sense_share = 0.5
+foreach pair x9 x10 x14 x15
+  let sense = @m.xota.xbp.\{$pair\}.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
+  let reference = @m.xota.xbp.\{$pair\}.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  let share = sense / (sense + reference)
+  if share < boost_p_sense_share
+    let boost_p_sense_share = share
+  end
+  if 1 - share < boost_p_sense_share
+    let boost_p_sense_share = 1 - share
+  end
+end
+print boost_n_sense_share boost_p_sense_share
 
 * main outputs, differential: voltage, then current injection
 alter vprp acmag=1

@@ -175,6 +175,11 @@ a fully differential folded cascode with an NMOS input pair, PMOS current
 sources and folded cascodes, cascoded NMOS sinks, and two gain-boost
 amplifiers (`boost_p`, NMOS input, on the PMOS cascodes and `boost_n`,
 PMOS input, on the NMOS cascodes), each with its own common-mode control.
+A booster's loads mirror a fixed current. Each of its outputs drives two
+sense pairs whose output-side halves drain into both outputs alike, so the
+pairs return only the common mode and that loop has one pole, at the
+outputs. The pairs correct the difference between the load and folding
+currents within their 20 uA tails.
 `ota_bias` derives every bias from the 20 uA IBIAS. `cmfb_sc` is the
 switched-capacitor common-mode feedback that drives CMC. The schematics are
 written by `xschem/ota/generate.py` (`make ota-schematics`). The six core
@@ -226,11 +231,12 @@ The testbench `xschem/tb/tb_boost_loop.sch` is the configuration of
 tb_loop, with the same parameters, around `ota_fcgb_open`. It closes every
 break through the zero-volt source of a Tian probe, and its control block
 excites one break at a time: the main outputs, then each booster's
-differential and common-mode loop. It prints each loop's phase margin and
-each booster's unity-gain frequency over the main loop's and over the
-frequency at which the main loop's phase reaches -135 deg.
-`signoff/sha.toml` lists `ota_fcgb_open` as a cell, so that signoff
-netlists it as it does ota_fcgb, and judges its rows on the schematic.
+differential and common-mode loop. It prints each loop's phase margin, each
+booster's unity-gain frequency over the main loop's and over the frequency
+at which the main loop's phase reaches -135 deg, and the smallest share of
+a sense pair's tail current in either half. `signoff/sha.toml` lists
+`ota_fcgb_open` as a cell, so that signoff netlists it as it does ota_fcgb,
+and judges its rows on the schematic.
 
 ## Commands
 

@@ -42,13 +42,13 @@ The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V,
 |---|---|
 | tail, per OTA | 0.400 |
 | folded branch, each of two per OTA | 0.250 |
-| boosters, two per OTA (*estimate*) | 0.200 |
-| one OTA | 1.100 |
+| boosters, two per OTA, as drawn | 0.250 |
+| one OTA | 1.150 |
 | clocks at ff, 3.6 V | 0.106 |
 | bias (*estimate*) | 0.100 |
-| cell, two OTAs | 2.41 |
+| cell, two OTAs | 2.51 |
 
-The cell draws 2.41 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
+The cell draws 2.51 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
 
 ## Devices of ota_fcgb
 
