@@ -252,3 +252,11 @@ primitives are measured by the xschem testbenches in `xschem/tb/`, which
 `make netlist` writes to `build/netlist/tb_NAME.spice` and
 `signoff/primitives.toml` names as its decks. The review of the plan and
 what covers each finding is in `doc/design_review.rst`.
+
+One channel of the SHA is run in time by testbenches with ideal clocks
+(0.5 ns edges, P1e 0.5 ns ahead of P1, a 1 ns gap before P2) and its input
+through 50 Ohm per side. `xschem/tb/tb_hold_step.sch` steps OUT by 1 V
+differential, once of each sign, and `benches/settle.py` judges each step
+against the output 1 us after its hold edge, taken from a second run that
+stops the clocks and the input after the falling CLK edge inside the slot
+(row settling_hold_step).
