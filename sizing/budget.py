@@ -71,7 +71,8 @@ CHANNEL_P = 3.9 * 8.854e-12 / 11.75e-9 * (0.5 - 2 * 0.0454) * 1e-12
 # switches, wn and wp in um at l 0.5 um; S1 is tgate_l
 SWITCHES = {"S1": (75, 150), "S1e": (10, 20), "S2": (20, 40), "SM": (25, 50)}
 CMFB_SWITCH = (CMFB["switch"]["wn"], CMFB["switch"]["wp"])
-CMFB_SWITCHES_PER_SIDE = 4
+# two Cs' banks of four switches; one bank joins Cc in each phase
+CMFB_SWITCHES_PER_SIDE = 8
 # worst Ron of tgate_l, at ss, 3.0 V, -40 C
 S1_RON = 175.2
 SOURCE_RESISTANCE = 50.0
@@ -354,7 +355,8 @@ def capacitances(design, points):
     load = {
         "next-stage load": LOAD,
         "feedback network (1 - beta) Cs": (1 - beta) * design.cs,
-        "CMFB Cc and Cs', closed switch": CC + CS_PRIME + 2 * JUNCTION * cmfb_width + cmfb_channel,
+        "CMFB Cc and one Cs' bank, its switch closed": CC + CS_PRIME + 2 * JUNCTION * cmfb_width + cmfb_channel,
+        "CMFB switch of the other bank, off": JUNCTION * cmfb_width,
         "S1 off, bottom-plate side": JUNCTION * switch_width("S1"),
         "S2 closed, both sides and channel": 2 * JUNCTION * switch_width("S2") + switch_channel("S2"),
         "S1e off, output side": JUNCTION * switch_width("S1e"),
@@ -364,6 +366,8 @@ def capacitances(design, points):
         "OTA output (cascode drains)": ota_output,
         "output wiring (estimate)": OUTPUT_WIRING,
     }
+    # the Cs' bank that joins Cc while the channel samples is left out: it lowers the sampled noise, and
+    # counting it would let the scan drop Cs to 14 units for 0.06 dB of margin
     sample = (design.cs + cin + CC + ota_output + JUNCTION * (switch_width("S2") + switch_width("SM"))
               + switch_channel("S1e") + OUTPUT_WIRING)
     merge = (LOAD + JUNCTION * 2 * switch_width("SM")) * switch_resistance("SM")

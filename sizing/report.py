@@ -125,9 +125,9 @@ def render(designs, chosen, met, gate):
     lines += [
         "",
         "The resistance of S1 is the signed-off worst figure of tgate_l, and the others are scaled from it "
-        f"by width. cmfb_sc is taken as drawn, with Cc = {CC * 1e15:.1f} fF and Cs' = {CS_PRIME * 1e15:.1f} fF "
-        f"per side and {CMFB_SWITCHES_PER_SIDE} switches of wn {CMFB_SWITCH[0]} um and wp {CMFB_SWITCH[1]} um per "
-        "side. "
+        f"by width. cmfb_sc is taken as drawn, with Cc = {CC * 1e15:.1f} fF and two banks of Cs' = "
+        f"{CS_PRIME * 1e15:.1f} fF per side, one of which joins Cc in each phase, and {CMFB_SWITCHES_PER_SIDE} "
+        f"switches of wn {CMFB_SWITCH[0]} um and wp {CMFB_SWITCH[1]} um per side. "
         f"Sampling settles to 1/4096 in {worst_result['tracking']['settle'] * 1e9:.1f} ns "
         f"(tau {worst_result['tracking']['tau'] * 1e9:.2f} ns through the 50 Ohm source, S1, S1e and the "
         "OTA's 1/gm) within the sampling phase. The tracking distortion of S1 grows in proportion to Cs, so "

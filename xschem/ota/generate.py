@@ -195,15 +195,20 @@ for side in 'PN':
     for index in range(feedback['cc']['units']):
         capacitors.append(instance(f'xcc{side.lower()}{index}', 'mimarray.sym', {'unit': feedback['cc']['unit']},
                                    TOP='CMC', BOT=f'OUT{side}'))
-    for index in range(feedback['cs_prime']['units']):
-        capacitors.append(instance(f'xcs{side.lower()}{index}', 'mimarray.sym', {'unit': feedback['cs_prime']['unit']},
-                                   TOP=f'T{side}', BOT=f'B{side}'))
+# two Cs' banks: each is refreshed in one phase and joins Cc in the other, so the loop is corrected in both
 switches = []
-for side in 'PN':
-    letter = side.lower()
-    for name, a, b, clock in ((f'xs1b{letter}', f'B{side}', 'VCM', 'P1'), (f'xs1t{letter}', f'T{side}', 'VREF', 'P1'),
-                              (f'xs2b{letter}', f'B{side}', f'OUT{side}', 'P2'), (f'xs2t{letter}', f'T{side}', 'CMC', 'P2')):
-        switches.append(instance(name, 'tgate.sym', feedback['switch'], A=a, B=b, CLK=clock, CLKB=f'{clock}B',
-                                 VDD='VDD', VSS='VSS'))
+for bank, (refresh, join) in enumerate((('P1', 'P2'), ('P2', 'P1')), start=1):
+    for side in 'PN':
+        letter = side.lower()
+        top, bottom = f'T{bank}{side}', f'B{bank}{side}'
+        for index in range(feedback['cs_prime']['units']):
+            capacitors.append(instance(f'xcs{bank}{letter}{index}', 'mimarray.sym',
+                                       {'unit': feedback['cs_prime']['unit']}, TOP=top, BOT=bottom))
+        for name, a, b, clock in ((f'xr{bank}b{letter}', bottom, 'VCM', refresh),
+                                  (f'xr{bank}t{letter}', top, 'VREF', refresh),
+                                  (f'xj{bank}b{letter}', bottom, f'OUT{side}', join),
+                                  (f'xj{bank}t{letter}', top, 'CMC', join)):
+            switches.append(instance(name, 'tgate.sym', feedback['switch'], A=a, B=b, CLK=clock, CLKB=f'{clock}B',
+                                     VDD='VDD', VSS='VSS'))
 cell('cmfb_sc', inputs('OUTP', 'OUTN') + outputs('CMC') + inputs('VCM', 'VREF', 'P1', 'P1B', 'P2', 'P2B')
      + inout('VDD', 'VSS'), capacitors + switches)

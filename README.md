@@ -260,3 +260,8 @@ differential, once of each sign, and `benches/settle.py` judges each step
 against the output 1 us after its hold edge, taken from a second run that
 stops the clocks and the input after the falling CLK edge inside the slot
 (row settling_hold_step).
+`xschem/tb/tb_cm_start.sch` starts the CMFB control node at its operating
+point, at 0 V and at vdd, and compares the output common mode at the end of
+holds 6 to 8 (row settling_cm_start). cmfb_sc refreshes one of its two Cs'
+banks in each phase while the other sits across Cc, so the common mode is
+corrected while the channel samples as well as while it holds.

@@ -13,7 +13,8 @@ The effective load per side in hold at ss, 3.0 V, 125 C with Cs = 1944 fF is ite
 |---|---|
 | next-stage load | 1000.0 |
 | feedback network (1 - beta) Cs | 273.1 |
-| CMFB Cc and Cs', closed switch | 134.5 |
+| CMFB Cc and one Cs' bank, its switch closed | 139.4 |
+| CMFB switch of the other bank, off | 4.7 |
 | S1 off, bottom-plate side | 87.7 |
 | S2 closed, both sides and channel | 115.6 |
 | S1e off, output side | 11.7 |
@@ -22,19 +23,19 @@ The effective load per side in hold at ss, 3.0 V, 125 C with Cs = 1944 fF is ite
 | Cs bottom plate to substrate | 32.5 |
 | OTA output (cascode drains) | 88.8 |
 | output wiring (estimate) | 30.0 |
-| total | 1948 |
+| total | 1957 |
 
 The summing node carries 318 fF (input pair, S1e and wiring), so beta = 0.859.
 
 | Corner | f unity (MHz) | Slew (ns) | Linear (ns) | SM (ns) | Total (ns) | Whole-step sum (ns) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 219 | 4.16 | 6.44 | 0.56 | 11.15 | 13.73 | 66.9 |
-| ss, 3.0 V, 125 C | 169 | 3.93 | 8.70 | 0.56 | 13.18 | 16.19 | 71.1 |
-| ss, 3.0 V, -40 C | 275 | 4.30 | 4.96 | 0.56 | 9.81 | 12.04 | 62.6 |
+| tt, 3.3 V, 27 C | 218 | 4.18 | 6.47 | 0.56 | 11.21 | 13.79 | 67.0 |
+| ss, 3.0 V, 125 C | 168 | 3.94 | 8.74 | 0.56 | 13.24 | 16.27 | 71.2 |
+| ss, 3.0 V, -40 C | 273 | 4.32 | 4.98 | 0.56 | 9.86 | 12.09 | 62.7 |
 
-The slowest corner is ss, 3.0 V, 125 C at 13.18 ns against 15 ns. The whole-step sum slews the full 0.5 V and then settles linearly from the full step, which is an upper bound. At the currents below it reaches 16.19 ns, over the row. The step bench on the extracted cell decides. With an input gm of 0.9 mS the same load settles in 29.4 ns and fails.
+The slowest corner is ss, 3.0 V, 125 C at 13.24 ns against 15 ns. The whole-step sum slews the full 0.5 V and then settles linearly from the full step, which is an upper bound. At the currents below it reaches 16.27 ns, over the row. The step bench on the extracted cell decides. With an input gm of 0.9 mS the same load settles in 29.5 ns and fails.
 
-The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V, 125 C) and the pole of S2 with the feedback network (0.89 GHz), evaluated at the unity-gain frequency. The lowest margin is 62.6 deg, above the 60 deg floor that the settling budget assumes. Without boosting the DC gain would be about 47 dB (gds at 0.6 V), so the boosters must add at least 23 dB to meet the 70 dB row.
+The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V, 125 C) and the pole of S2 with the feedback network (0.89 GHz), evaluated at the unity-gain frequency. The lowest margin is 62.7 deg, above the 60 deg floor that the settling budget assumes. Without boosting the DC gain would be about 47 dB (gds at 0.6 V), so the boosters must add at least 23 dB to meet the 70 dB row.
 
 ## Currents
 
@@ -44,11 +45,11 @@ The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V,
 | folded branch, each of two per OTA | 0.250 |
 | boosters, two per OTA (*estimate*) | 0.200 |
 | one OTA | 1.100 |
-| clocks at ff, 3.6 V | 0.106 |
+| clocks at ff, 3.6 V | 0.128 |
 | bias (*estimate*) | 0.100 |
-| cell, two OTAs | 2.41 |
+| cell, two OTAs | 2.43 |
 
-The cell draws 2.41 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
+The cell draws 2.43 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
 
 ## Devices of ota_fcgb
 
@@ -70,7 +71,7 @@ W is the total width of one device. The operating point is at ss, 3.0 V, 125 C. 
 | S2 | 20 | 40 | 657 | the feedback pole |
 | SM | 25 | 50 | 526 | the RC into the load |
 
-The resistance of S1 is the signed-off worst figure of tgate_l, and the others are scaled from it by width. cmfb_sc is taken as drawn, with Cc = 75.6 fF and Cs' = 53.0 fF per side and 4 switches of wn 1 um and wp 2 um per side. Sampling settles to 1/4096 in 31.9 ns (tau 3.83 ns through the 50 Ohm source, S1, S1e and the OTA's 1/gm) within the sampling phase. The tracking distortion of S1 grows in proportion to Cs, so the -108 dB that *Design review of the architecture* (finding R5) gives for 1 pF becomes about -102 dB.
+The resistance of S1 is the signed-off worst figure of tgate_l, and the others are scaled from it by width. cmfb_sc is taken as drawn, with Cc = 25.2 fF and two banks of Cs' = 91.1 fF per side, one of which joins Cc in each phase, and 8 switches of wn 4 um and wp 8 um per side. Sampling settles to 1/4096 in 31.9 ns (tau 3.83 ns through the 50 Ohm source, S1, S1e and the OTA's 1/gm) within the sampling phase. The tracking distortion of S1 grows in proportion to Cs, so the -108 dB that *Design review of the architecture* (finding R5) gives for 1 pF becomes about -102 dB.
 
 ## Noise and Cs
 
@@ -78,31 +79,31 @@ Three terms are summed at the differential output: 2kT/Cs from the switches, the
 
 | Units | Cs (fF) | Input gm/Id | Tail (mA) | beta | Settling (ns) | SNR 27 C (dB) | SNR 125 C (dB) |
 |---|---|---|---|---|---|---|---|
-| 8 | 1037 | 11.5 | 0.42 | 0.785 | 13.36 | 65.507 | 64.104 |
-| 9 | 1166 | 12 | 0.42 | 0.777 | 13.38 | 65.914 | 64.507 |
-| 10 | 1296 | 11.5 | 0.40 | 0.829 | 13.45 | 66.328 | 64.920 |
-| 11 | 1426 | 12 | 0.40 | 0.818 | 13.49 | 66.667 | 65.253 |
-| 12 | 1555 | 12 | 0.40 | 0.830 | 13.39 | 66.947 | 65.530 |
-| 13 | 1685 | 12 | 0.40 | 0.841 | 13.31 | 67.197 | 65.777 |
-| 14 | 1814 | 12 | 0.40 | 0.851 | 13.24 | 67.422 | 65.999 |
-| 15 | 1944 | 12 | 0.40 | 0.859 | 13.18 | 67.626 | 66.201 |
-| 16 | 2074 | 12 | 0.40 | 0.867 | 13.13 | 67.812 | 66.385 |
+| 8 | 1037 | 11 | 0.42 | 0.816 | 13.31 | 65.435 | 64.032 |
+| 9 | 1166 | 12 | 0.42 | 0.777 | 13.45 | 65.865 | 64.456 |
+| 10 | 1296 | 11 | 0.40 | 0.853 | 13.47 | 66.234 | 64.827 |
+| 11 | 1426 | 11.5 | 0.40 | 0.842 | 13.40 | 66.592 | 65.180 |
+| 12 | 1555 | 12 | 0.40 | 0.830 | 13.46 | 66.912 | 65.495 |
+| 13 | 1685 | 12 | 0.40 | 0.841 | 13.37 | 67.166 | 65.746 |
+| 14 | 1814 | 12 | 0.40 | 0.851 | 13.30 | 67.395 | 65.972 |
+| 15 | 1944 | 12 | 0.40 | 0.859 | 13.24 | 67.602 | 66.177 |
+| 16 | 2074 | 12 | 0.40 | 0.867 | 13.19 | 67.791 | 66.363 |
 
 For each Cs the input pair's gm/Id is the one that needs the least tail current, and among equal currents the one with the lower noise. The terms at Cs = 1944 fF are:
 
 | Term | 27 C (V^2) | 125 C (V^2) |
 |---|---|---|
 | switches, 2kT/Cs | 4.26e-09 | 5.66e-09 |
-| OTA, sampled on the top plate | 8.18e-09 | 1.15e-08 |
-| OTA, hold phase | 9.15e-09 | 1.29e-08 |
-| total | 2.16e-08 | 3.00e-08 |
-| SNR (dB) | 67.63 | 66.20 |
+| OTA, sampled on the top plate | 8.35e-09 | 1.17e-08 |
+| OTA, hold phase | 9.10e-09 | 1.28e-08 |
+| total | 2.17e-08 | 3.01e-08 |
+| SNR (dB) | 67.60 | 66.18 |
 
-The design takes Cs = 15 units of 7.9 um (1944 fF per side), the smallest whole number of units that meets the 66 dB snr row at 125 C (66.20 dB). The 8 units of *drogue-cells architecture* give 64.10 dB. Every Cs in the scan closes the settling, phase-margin, sampling and current rows, because the rise of beta offsets the growth of (1 - beta) Cs in the load. The margin on the snr row is 0.20 dB before flicker noise. mimarray_l holds 8 units per side, so this Cs needs a larger array.
+The design takes Cs = 15 units of 7.9 um (1944 fF per side), the smallest whole number of units that meets the 66 dB snr row at 125 C (66.18 dB). The 8 units of *drogue-cells architecture* give 64.03 dB. Every Cs in the scan closes the settling, phase-margin, sampling and current rows, because the rise of beta offsets the growth of (1 - beta) Cs in the load. The margin on the snr row is 0.18 dB before flicker noise. mimarray_l holds 8 units per side, so this Cs needs a larger array.
 
 ## Switch gate load and clock current
 
-The switch gates of both channels (S1, S1e, S2, SM and the CMFB switches, on both sides) take 5.31 pC per clock period at ff, 3.6 V, -40 C, from the gate charge table (equivalent to 1.48 pF). Each phase switches at 10 MHz, and the drivers are taken as much again (*estimate*), which gives 0.106 mA of clock current.
+The switch gates of both channels (S1, S1e, S2, SM and the CMFB switches, on both sides) take 6.42 pC per clock period at ff, 3.6 V, -40 C, from the gate charge table (equivalent to 1.78 pF). Each phase switches at 10 MHz, and the drivers are taken as much again (*estimate*), which gives 0.128 mA of clock current.
 
 ## Data
 
