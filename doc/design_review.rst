@@ -375,3 +375,101 @@ in the row.
        and box corners are read as decimals.
      - ``Names`` in ``tests/test_generators.py``
      - fixed
+   * - B11
+     - The hold-step testbench ``xschem/tb/tb_hold_step.sch`` runs one
+       channel (ota_fcgb, cmfb_sc, both Cs arrays, S1, S1e, S2, SM and
+       1 pF per output) with ideal clocks and steps OUT by 1 V differential,
+       once of each sign. Each step is judged against the output 1 us after
+       its hold edge, from a second run that stops the clocks and the input
+       after the falling CLK edge inside the slot. On the schematic it reads
+       34.5 ns at ss, 3.0 V, -40 C, 33.8 ns at tt, 3.0 V, -40 C, 23.9 ns at
+       ff, 3.0 V, -40 C, 17.9 ns at ss, 3.6 V, -40 C and 13.3 ns at tt,
+       3.6 V, -40 C, against 15 ns. The other seven vertices read 8.3 to
+       9.1 ns. The output rings near 100 MHz, which is finding O1 of the
+       review of the op-amp. The stopped output drifts by at most 0.1 uV
+       over the last 0.5 us at every vertex, but the schematic netlists carry
+       no junction areas, so the extracted cell must show the drift again.
+     - None in this work; the booster common-mode loops are mended
+       separately. With the booster change of O1 applied to a scratch copy
+       (the sense pairs' output-side devices split with drains on OUTP and
+       OUTN, the loads' diode fed by a fixed current) the worst vertex is
+       12.8 ns at ss, 3.0 V, -40 C, and the others read 6.9 to 11.5 ns. The
+       bench needs a step limit of 0.25 ns, because at 1 ns the settling
+       time moved by up to 0.8 ns and the final value by 40 uV. One run at
+       one vertex takes 8.6 s. The row is named settling_hold_step because
+       ``signoff lock`` refuses a pending row that is not on the locked
+       list, and sha:spec:settling* covers it.
+     - ``settling_hold_step`` in ``signoff/sha.toml`` (``signoff sim
+       signoff/sha.toml hold_step --schematic``), and
+       ``tests/test_hold_step.py``, where a one-pole stand-in for ota_fcgb
+       with tau of 1.5 and 2.5 ns reads 13.4 and 21.9 ns against 12.6 and
+       21.0 ns by hand
+     - open until the booster change lands
+   * - B12
+     - Started with CMC at 0 V or at vdd, the output common mode was still
+       188 to 351 mV from its settled value at the end of holds 6 to 8, and
+       three vertices (ss, 3.0 V, -40 C and ss, 125 C at both supplies)
+       aborted with a time step too small at a P2 edge. Cs' (53 fF) corrected
+       0.41 of the error against Cc (76 fF), and only in hold. While the
+       channel samples, S1e ties the output common mode to the op-amp's input
+       common mode, which then follows CMC alone, so the summing nodes stayed
+       below -0.3 V for four to five holds and reached -0.99 V at 125 C,
+       3.6 V.
+     - cmfb_sc has two Cs' banks. Each is refreshed to VREF - VCM in one
+       phase and sits across Cc in the other, so the loop is corrected in
+       both phases. Cc is 25.2 fF and each bank 91.1 fF, which corrects 0.78
+       of the error per phase, and the switches are wn 4 um and wp 8 um,
+       because with 1 um and 2 um the switch resistance in series with the
+       larger Cs' slowed the hold settling by 1.5 ns. From either rail the
+       common mode is within 1 mV of its settled value from hold 5 at every
+       vertex (1.1 to 1.9 mV at hold 4 after a start at vdd), so the tone
+       bench budgets a lead-in of 6 periods (600 ns). The summing nodes
+       still reach -0.55 to -0.98 V in the first hold and -0.45 to -0.57 V
+       in the second, and stay positive from the third. The hold load of
+       the CMFB is 116 fF per side against 129 fF, and the output carries
+       91 fF more while the channel samples. On the hold step with today's
+       boosters, ss, 3.0 V, -40 C reads 34.5 ns as before, while 125 C at
+       3.0 V moves from 8.4 to 9.1 ns to 10.2 to 11.2 ns, because the
+       booster ringing leaves OUT on the edge of the 1/4096 band. With the
+       booster change the new CMFB reads 12.78 ns against 12.79 ns, better
+       at ten vertices and up to 0.57 ns worse at ff, 3.0 V, -40 C. The
+       loop rows move from 71.7 to 73.1 deg (pm), 84.2 to 87.0 deg (pm_cm),
+       71.2 to 71.0 deg (pm_sample) and 97.11 to 97.10 dB (dc_gain).
+     - ``settling_cm_start`` in ``signoff/sha.toml``, the worst distance
+       from the settled common mode at the end of holds 6 to 8 after
+       starts at 0 V and vdd, at most 0.044 mV (``signoff sim
+       signoff/sha.toml cm_start --schematic``)
+     - met on the schematic
+   * - B13
+     - With the booster change, the op-amp output settles in 8.6 ns at ss,
+       3.0 V, -40 C and OUT in 12.7 ns. The gap appears only at 3.0 V and
+       -40 C (7.9 against 11.5 ns at tt, 7.4 against 10.2 ns at ff). The
+       on-resistance of SM there runs from 185 Ohm at VCM - 0.25 V to
+       518 Ohm at VCM + 0.25 V, so the two outputs see time constants of
+       about 0.2 and 0.55 ns into 1 pF. The output common mode rises 22 mV
+       while the outputs slew, falls 4.5 mV below its final value by 15 ns
+       and recovers over about 30 ns, and through the two time constants it
+       leaves up to 0.6 mV of differential error on OUT 9 ns after the
+       edge. With a linear 350 Ohm merge switch OUT settles 0.4 ns after the
+       op-amp output, and 0.7 ns with 520 Ohm, so the plain RC costs less
+       than 1 ns.
+     - None yet. The worst vertex with the booster change (12.8 ns) leaves
+       2.2 ns, more than the 1.5 ns that the budget keeps for extraction. If
+       extraction needs more, SM with wp 100 um (wn 25 um) runs from 185 to
+       312 Ohm and brings every vertex to 9.6 ns or less (7.2 to 7.4 ns at
+       3.0 V, -40 C) for 50 um more PMOS gate per merge switch.
+     - ``settling_hold_step`` on the extracted cell
+     - open
+   * - B14
+     - The output common mode settles 7.3 mV below to 8.0 mV above VCM
+       (``cm_offset_mv`` of the start-up bench, before the CMFB change 7.7
+       mV below to 7.2 mV above), so the start-up is judged against the
+       settled common mode and not against VCM. The switched-capacitor CMFB
+       sets CMC - VOCM to VREF - VCM exactly, so the offset is the
+       difference between the gate voltage that the sinks need and VREF of
+       ota_bias, whose PMOS mirror and diode sit at other drain voltages.
+     - None in cmfb_sc, which can only transfer VREF. A replica of the sink
+       with matched drain voltages in ota_bias would remove it. A
+       differential stage tolerates the 8 mV.
+     - ``cm_offset_mv`` of ``cm_start``
+     - open
