@@ -280,7 +280,7 @@ in the row.
        row looks at it.
      - The project's row pm_sample runs the loop bench in the sampling
        phase (S1e and S1 on, S2 and SM open, no load) at every corner and
-       vertex. On the schematic its worst margin is 71.2 deg at ff, -40 C,
+       vertex. On the schematic its worst margin is 71.0 deg at ff, -40 C,
        3.0 V (``signoff sim signoff/sha.toml loop_sample --schematic``).
        The step bench must still show both phases settling.
      - ``pm_sample`` in ``signoff/sha.toml``, then the step bench
