@@ -164,7 +164,7 @@ C {lab_pin.sym} -240 30 0 0 {name=l119 lab=0}
 C {code_shown.sym} -1260 280 0 0 {name=params only_toplevel=false value="* defaults for runs by hand; the corner's later .param vdd wins
 .param vdd=3.3
 .param start=-1
-* the common mode is judged to 1 mV, well inside the default tolerance of 1e-3 of 1.5 V
+* reltol 1e-4: the default 1e-3 of 1.5 V is coarser than the 1 mV that is judged
 .option reltol=1e-4
 "}
 C {code_shown.sym} -620 280 0 0 {name=control only_toplevel=false value=".control
