@@ -280,9 +280,9 @@ in the row.
        row looks at it.
      - The project's row pm_sample runs the loop bench in the sampling
        phase (S1e and S1 on, S2 and SM open, no load) at every corner and
-       vertex. On the schematic its worst margin is 73.1 deg at ff, -40 C,
-       3.0 V (``signoff run signoff/sha.toml``, after B10).
-       The step bench must still show both phases settling.
+       vertex. On the schematic its worst margin is 72.7 deg at ff, -40 C,
+       3.0 V (``signoff run signoff/sha.toml`` with B10 and B13 merged).
+       The hold-step bench of B12 shows both phases settling on one channel.
      - ``pm_sample`` in ``signoff/sha.toml``, then the step bench
      - met on the schematic
    * - B2
@@ -406,15 +406,21 @@ in the row.
        proposed with the issue drew each output-side device as a pair of
        single fingers, which ``drogue::diffpair`` does not draw. Its 2 um
        long reference tracks the folding current poorly, and with it the
-       present pairs reached 0.20 of their tail at ss, -40 C, 3.6 V. The worst margins are now 94.7 deg (boost_n) and
-       94.9 deg (boost_p) in common mode and 74.9 and 61.8 deg in
-       differential mode, dc_gain falls from 97.1 to 89.8 dB, and one
-       channel's OTA draws 1.250 mA instead of 1.169 mA at tt.
+       present pairs reached 0.20 of their tail at ss, -40 C, 3.6 V. With
+       the CMFB of B13 merged, ``signoff run signoff/sha.toml`` reads worst
+       margins of 94.9 deg (boost_n) and 94.9 deg (boost_p) in common mode
+       and 74.9 and 61.9 deg in differential mode, and dc_gain falls from
+       97.1 to 89.8 dB. One channel's OTA draws 1.250 mA instead of
+       1.169 mA at tt (operating point of the loop testbench). The sense
+       rows are judged at the corners and on mismatch apart: the worst
+       corner (0.36 at ff, -40 C, 3.6 V) and the mismatch spread at tt
+       (0.31) together would leave about 0.14 of the tail by hand, below
+       the 0.2 limit. That combination was not simulated.
      - The rows pm_boost_n, pm_boost_p and their _cm, _bandwidth, _pole,
        _sense and _sense_mc rows in ``signoff/sha.toml``, on the testbench
        ``xschem/tb/tb_boost_loop.sch`` with ``ota_fcgb_open``, and then the
        step bench for the held step.
-     - met on the schematic, open for the step bench
+     - met on the schematic
    * - B11
      - With the new boosters the closed-loop step of ``tests/test_loop.py``
        stopped 1.2 ps into the transient (timestep too small), where the
@@ -442,11 +448,10 @@ in the row.
        (the booster common-mode loops). The stopped output drifts by at most 0.1 uV
        over the last 0.5 us at every vertex, but the schematic netlists carry
        no junction areas, so the extracted cell must show the drift again.
-     - None in this work; the booster common-mode loops are mended
-       separately. With the booster change of B10 applied to a scratch copy
-       (the sense pairs' output-side devices split with drains on OUTP and
-       OUTN, the loads' diode fed by a fixed current) the worst vertex is
-       12.8 ns at ss, 3.0 V, -40 C, and the others read 6.9 to 11.5 ns. The
+     - The boosters of B10 and the CMFB of B13. With both merged,
+       ``signoff run signoff/sha.toml`` reads 12.8 ns at ss, 3.0 V, -40 C,
+       11.9 ns at tt, 3.0 V, -40 C and 10.8 ns at ff, 3.0 V, -40 C, and
+       6.8 to 9.2 ns at the other vertices. The
        bench needs a step limit of 0.25 ns, because at 1 ns the settling
        time moved by up to 0.8 ns and the final value by 40 uV. One run at
        one vertex takes 8.6 s. The row is named settling_hold_step because
@@ -457,7 +462,7 @@ in the row.
        ``tests/test_hold_step.py``, where a one-pole stand-in for ota_fcgb
        with tau of 1.5 and 2.5 ns reads 13.4 and 21.9 ns against 12.6 and
        21.0 ns by hand
-     - open until the booster change lands
+     - met on the schematic
    * - B13
      - Started with CMC at 0 V or at vdd, the output common mode was still
        188 to 351 mV from its settled value at the end of holds 6 to 8, and
@@ -517,12 +522,16 @@ in the row.
      - The output common mode settles 7.3 mV below to 8.0 mV above VCM
        (``cm_offset_mv`` of the start-up bench, before the CMFB change 7.7
        mV below to 7.2 mV above), so the start-up is judged against the
-       settled common mode and not against VCM. The switched-capacitor CMFB
+       settled common mode and not against VCM. With the boosters of B10 as
+       well it reads 10.9 mV below (ss, 125 C, 3.6 V) to 4.6 mV above
+       (ff, -40 C, 3.6 V) in ``signoff run signoff/sha.toml`` after the
+       merge of both changes. The switched-capacitor CMFB
        sets CMC - VOCM to VREF - VCM exactly, so the offset is the
        difference between the gate voltage that the sinks need and VREF of
        ota_bias, whose PMOS mirror and diode sit at other drain voltages.
      - None in cmfb_sc, which can only transfer VREF. A replica of the sink
        with matched drain voltages in ota_bias would remove it. A
        differential stage tolerates the 8 mV.
-     - ``cm_offset_mv`` of ``cm_start``
+     - The project's row ``settling_cm_offset`` (within 1 mV of VCM), listed
+       as unmet
      - open

@@ -304,4 +304,7 @@ stops the clocks and the input after the falling CLK edge inside the slot
 point, at 0 V and at vdd, and compares the output common mode at the end of
 holds 6 to 8 (row settling_cm_start). cmfb_sc refreshes one of its two Cs'
 banks in each phase while the other sits across Cc, so the common mode is
-corrected while the channel samples as well as while it holds.
+corrected while the channel samples as well as while it holds. The same
+testbench prints the settled common mode less VCM (row settling_cm_offset,
+within 1 mV), which is not met: the CMFB transfers VREF of ota_bias, which
+is no replica of the sinks' bias.
