@@ -535,3 +535,16 @@ in the row.
      - The project's row ``settling_cm_offset`` (within 1 mV of VCM), listed
        as unmet
      - open
+   * - B16
+     - The output swing. The issue that asked for the booster rows reported
+       that at ss, 3.0 V, 125 C with 0.5 V per side the PMOS cascode leaves
+       saturation (Vds 0.223 V against Vdsat 0.267 V), and that at the
+       specification's 0.25 V per side its worst margin is 218 mV. These
+       figures were not simulated again here, and the boosters and the CMFB
+       have changed since.
+     - None needed for the specification's 1 Vpp differential input, which
+       is 0.25 V per side.
+     - ``settling_hold_step``, whose 1 V differential steps take each
+       output 0.25 V either side of VCM at every corner and vertex. No row
+       measures the cascodes' saturation margin itself.
+     - note
