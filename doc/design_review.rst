@@ -412,15 +412,19 @@ in the row.
        and 74.9 and 61.9 deg in differential mode, and dc_gain falls from
        97.1 to 89.8 dB. One channel's OTA draws 1.250 mA instead of
        1.169 mA at tt (operating point of the loop testbench). The sense
-       rows are judged at the corners and on mismatch apart: the worst
-       corner (0.36 at ff, -40 C, 3.6 V) and the mismatch spread at tt
-       (0.31) together would leave about 0.14 of the tail by hand, below
-       the 0.2 limit. That combination was not simulated.
+       rows judged the corners and the mismatch apart. Together, 40 samples
+       at ff, -40 C, 3.6 V put one half of a boost_n sense pair at 0.117 of
+       its tail (3 samples below 0.2), while boost_p reads 0.243 there and
+       both read 0.27 or more at ss, -40 C, 3.6 V (``signoff sim
+       signoff/sha.toml boost_loop --schematic --samples 40``). The rows
+       pm_boost_n_sense_mc_worst and pm_boost_p_sense_mc_worst hold that
+       vertex, and boost_n's is listed as unmet.
      - The rows pm_boost_n, pm_boost_p and their _cm, _bandwidth, _pole,
        _sense and _sense_mc rows in ``signoff/sha.toml``, on the testbench
        ``xschem/tb/tb_boost_loop.sch`` with ``ota_fcgb_open``, and then the
        step bench for the held step.
-     - met on the schematic
+     - met on the schematic, apart from boost_n's sense pairs on mismatch
+       at ff, -40 C, 3.6 V
    * - B11
      - With the new boosters the closed-loop step of ``tests/test_loop.py``
        stopped 1.2 ps into the transient (timestep too small), where the
