@@ -414,17 +414,26 @@ in the row.
        1.169 mA at tt (operating point of the loop testbench). The sense
        rows judged the corners and the mismatch apart. Together, 40 samples
        at ff, -40 C, 3.6 V put one half of a boost_n sense pair at 0.117 of
-       its tail (3 samples below 0.2), while boost_p reads 0.243 there and
-       both read 0.27 or more at ss, -40 C, 3.6 V (``signoff sim
-       signoff/sha.toml boost_loop --schematic --samples 40``). The rows
-       pm_boost_n_sense_mc_worst and pm_boost_p_sense_mc_worst hold that
-       vertex, and boost_n's is listed as unmet.
+       its tail (3 samples below 0.2). Most of that spread came from the
+       load diode's reference, a single 4.5/1 um sink finger, and the
+       nominal share moved with VDD because the 2 um loads see the supply
+       across them while the diode does not. boost_n's reference is now two
+       sink fingers (about 19 uA) and its loads and diode are 4 um long
+       (loads 60/4 um, diode 36.4/4 um), so the worst nominal share is
+       0.42 (ss, 125 C, 3.0 V) and the worst sample at ff, -40 C,
+       3.6 V reads 0.273 (``signoff sim signoff/sha.toml boost_loop
+       --schematic --corner ff --samples 40 --at temp=-40 --at vdd=3.6``).
+       boost_p reads 0.243 there and is unchanged. boost_n draws 135 uA
+       instead of 126 uA at tt, and the longer loads' drain capacitance
+       lowers its worst unity-gain frequency to 1.07 times the main loop's
+       (ss, -40 C, 3.0 V). ``signoff run signoff/sha.toml`` then reads
+       90.1 deg (boost_n) in common mode, 76.8 deg in differential mode and
+       a worst dc_gain of 91.3 dB.
      - The rows pm_boost_n, pm_boost_p and their _cm, _bandwidth, _pole,
        _sense and _sense_mc rows in ``signoff/sha.toml``, on the testbench
        ``xschem/tb/tb_boost_loop.sch`` with ``ota_fcgb_open``, and then the
        step bench for the held step.
-     - met on the schematic, apart from boost_n's sense pairs on mismatch
-       at ff, -40 C, 3.6 V
+     - met on the schematic
    * - B11
      - With the new boosters the closed-loop step of ``tests/test_loop.py``
        stopped 1.2 ps into the transient (timestep too small), where the

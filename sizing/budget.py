@@ -83,8 +83,8 @@ SAMPLE_WINDOW = 47e-9
 BRANCH_RATIO = 1.25
 TAIL_STEP = 20e-6
 BRANCH_STEP = 10e-6
-# each booster as drawn, 126 uA (boost_n) and 123 uA (boost_p) from VDD at tt
-BOOSTER_CURRENT = 0.125e-3
+# each booster as drawn, 135 uA (boost_n) and 123 uA (boost_p) from VDD at tt
+BOOSTER_CURRENT = 0.13e-3
 BIAS_CURRENT = 0.1e-3
 CLOCK_RATE = 10e6
 DRIVER_SHARE = 1.0

@@ -156,7 +156,7 @@ def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
         pair('x14', 'diffpair_n.sym', size['common_mode_pair'], 'OUTN', 'VDD', sense_p, 'VCN', 'TC1', 'VSS'),
         pair('x15', 'diffpair_n.sym', size['common_mode_pair'], 'OUTP', 'VDD', sense_n, 'VCN', 'TC2', 'VSS'),
 
-        # fixed current for the load diode, drawn as one sink finger so that it tracks the folding current
+        # fixed current for the load diode, drawn as two sink fingers so that it tracks the folding current
         nmos('x16', size['reference'], 'RL', 'VBN', 'VSS'),
         nmos('x17', size['reference_cascode'], 'VL', 'VCN', 'RL'),
     ]

@@ -43,13 +43,13 @@ The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V,
 |---|---|
 | tail, per OTA | 0.400 |
 | folded branch, each of two per OTA | 0.250 |
-| boosters, two per OTA, as drawn | 0.250 |
-| one OTA | 1.150 |
+| boosters, two per OTA, as drawn | 0.260 |
+| one OTA | 1.160 |
 | clocks at ff, 3.6 V | 0.128 |
 | bias (*estimate*) | 0.100 |
-| cell, two OTAs | 2.53 |
+| cell, two OTAs | 2.55 |
 
-The cell draws 2.53 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
+The cell draws 2.55 mA against the 3 mA row. Each folded branch carries 1.25 times I_tail/2, so the cascodes keep current while the outputs slew.
 
 ## Devices of ota_fcgb
 
