@@ -536,7 +536,7 @@ in the row.
        (``cm_offset_mv`` of the start-up bench, before the CMFB change 7.7
        mV below to 7.2 mV above), so the start-up is judged against the
        settled common mode and not against VCM. With the boosters of B10 as
-       well it reads 10.9 mV below (ss, 125 C, 3.6 V) to 4.6 mV above
+       well it reads 10.9 mV below (ss, 125 C, 3.6 V) to 5.4 mV above
        (ff, -40 C, 3.6 V) in ``signoff run signoff/sha.toml`` after the
        merge of both changes. The switched-capacitor CMFB
        sets CMC - VOCM to VREF - VCM exactly, so the offset is the
