@@ -559,5 +559,77 @@ in the row.
        is 0.25 V per side.
      - ``settling_hold_step``, whose 1 V differential steps take each
        output 0.25 V either side of VCM at every corner and vertex. No row
-       measures the cascodes' saturation margin itself.
+       measures the cascodes' saturation margin itself. After B10 and B13,
+       operating points at +-0.25 V per side over the 12 vertices give the
+       main PMOS cascode 272.5 mV of Vds - Vdsat at worst (ss, 125 C, 3.0 V)
+       and the main sinks 194.7 mV (ss, -40 C, 3.0 V), from copies of the
+       loop decks (review of the change, below).
      - note
+
+Review of the booster and CMFB change
+-------------------------------------
+
+The booster common-mode sense of B10 and the two-bank CMFB of B13 depart
+from the plan, which gives one Cs' refreshed while the channel samples. The
+change was reviewed after it was built, by simulation on the schematic,
+against the plan and the issue that asked for it. Figures come from
+``signoff sim signoff/sha.toml BENCH --schematic`` at the named vertex or
+from one-thread ngspice runs of copies of its decks. Nothing was run on
+extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - V1
+     - At ss, 125 C, 3.6 V with CMC started at vdd, the summing node INP
+       falls to -0.980 V and INN to -0.872 V in the first hold, and is back
+       to 0.165 V in the second. S1e's NMOS then conducts in hold and its
+       n+ junction is forward biased, which the schematic netlists, with no
+       junction areas, do not show.
+     - risk
+     - A power-up reset that holds CMC and the Cs' top plates at VREF, so
+       that the first holds do not start from a rail.
+     - A project row on the summing nodes' minimum in ``tb_cm_start``
+       (at least -0.3 V), judged on the extracted cell. Not written yet.
+   * - V2
+     - The settled output common mode is 10.85 mV below VCM at ss, 125 C,
+       3.6 V, against the 1 mV that the issue asked for; the start-up row
+       judges against the settled common mode instead.
+     - blocks ``settling_cm_offset``
+     - VREF from a replica of the sink branch with matched drain voltages
+       (B15).
+     - ``settling_cm_offset``, listed as unmet
+   * - V3
+     - The boosters' load-diode references have the thinnest saturation
+       margin in the op-amp: 69.1 mV of Vds - Vdsat for boost_p's x16 and
+       95.4 mV for boost_n's x16, both at ff, -40 C, 3.0 V, with the outputs
+       at +-0.25 V and 0 V per side. Mismatch was not applied.
+     - risk
+     - A longer x16 or a lower Vdsat, or a row on that margin beside the
+       ``*_sense`` rows in ``tb_boost_loop``.
+     - None yet.
+   * - V4
+     - OUT moves about 4 % of the held value after the merge switch opens:
+       -20.03 mV on a -0.5 V sample and +20.14 mV on +0.5 V at ss, -40 C,
+       3.0 V. With cmfb_sc's switches ideal it is -19.54 and +19.30 mV, so
+       the change adds 0.5 to 0.8 mV and the rest comes from SM and S2
+       turning off.
+     - note
+     - The next stage and the tone bench read OUT before P2 falls.
+     - A tone-bench check that its read instant precedes the falling P2.
+
+The review found no fault in these: the common-mode margin while sampling
+(100.4 to 119.3 deg) and pm_sample (72.7 to 79.8 deg) over the three corners
+at all four vertices; a 1 % area error on one CMFB bank's Cs' or on Cc moves
+the held differential output by 0.5 uV at most, far below the interleaving
+spur row; every booster sense half, cascode and load keeps at least 144 mV
+of Vds - Vdsat over +-0.25 V per side at the 12 vertices. It did not check a
+late complement clock at the CMFB's phase hand-over, supply steps, the sense
+shares on mismatch at vertices other than ff, -40 C, 3.6 V, or the noise
+term of the second bank loading the outputs while sampling.
