@@ -51,48 +51,48 @@ C {isource.sym} 360 -520 0 0 {name=iprn value="dc 0 ac 0"}
 C {lab_pin.sym} 360 -550 0 0 {name=l36 lab=0}
 C {lab_pin.sym} 360 -490 0 0 {name=l37 lab=xn}
 T {flip-around: the bottom plate through S2 to the output, the top plate on the summing node} -60 -400 0 0 0.3 0.3 {}
-C {tb/mimarray_cs.sym} 40 -240 0 0 {name=xcs}
+C {mimarray_cs.sym} 40 -240 0 0 {name=xcs}
 C {lab_pin.sym} 40 -280 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 40 -200 0 0 {name=l39 lab=bp}
 C {lab_pin.sym} 140 -280 0 1 {name=l40 lab=inp}
 C {lab_pin.sym} 140 -200 0 1 {name=l41 lab=bn}
 C {lab_pin.sym} 90 -180 0 1 {name=l42 lab=vss}
-C {tb/tgate_s2.sym} 360 -260 0 0 {name=xs2p}
+C {tgate_s2.sym} 360 -260 0 0 {name=xs2p}
 C {lab_pin.sym} 280 -260 0 0 {name=l43 lab=yp}
 C {lab_pin.sym} 440 -260 0 1 {name=l44 lab=bp}
 C {lab_pin.sym} 360 -320 0 0 {name=l45 lab=p2}
 C {lab_pin.sym} 360 -200 0 0 {name=l46 lab=p2b}
 C {lab_pin.sym} 320 -320 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 320 -200 0 0 {name=l48 lab=vss}
-C {tb/tgate_s2.sym} 360 -80 0 0 {name=xs2n}
+C {tgate_s2.sym} 360 -80 0 0 {name=xs2n}
 C {lab_pin.sym} 280 -80 0 0 {name=l49 lab=yn}
 C {lab_pin.sym} 440 -80 0 1 {name=l50 lab=bn}
 C {lab_pin.sym} 360 -140 0 0 {name=l51 lab=p2}
 C {lab_pin.sym} 360 -20 0 0 {name=l52 lab=p2b}
 C {lab_pin.sym} 320 -140 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 320 -20 0 0 {name=l54 lab=vss}
-C {tb/tgate_l.sym} 660 -260 0 0 {name=xs1p}
+C {tgate_l.sym} 660 -260 0 0 {name=xs1p}
 C {lab_pin.sym} 580 -260 0 0 {name=l55 lab=bp}
 C {lab_pin.sym} 740 -260 0 1 {name=l56 lab=vcm}
 C {lab_pin.sym} 660 -320 0 0 {name=l57 lab=p1}
 C {lab_pin.sym} 660 -200 0 0 {name=l58 lab=p1b}
 C {lab_pin.sym} 620 -320 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 620 -200 0 0 {name=l60 lab=vss}
-C {tb/tgate_l.sym} 660 -80 0 0 {name=xs1n}
+C {tgate_l.sym} 660 -80 0 0 {name=xs1n}
 C {lab_pin.sym} 580 -80 0 0 {name=l61 lab=bn}
 C {lab_pin.sym} 740 -80 0 1 {name=l62 lab=vcm}
 C {lab_pin.sym} 660 -140 0 0 {name=l63 lab=p1}
 C {lab_pin.sym} 660 -20 0 0 {name=l64 lab=p1b}
 C {lab_pin.sym} 620 -140 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 620 -20 0 0 {name=l66 lab=vss}
-C {tb/tgate_s1e.sym} 960 -260 0 0 {name=xs1ep}
+C {tgate_s1e.sym} 960 -260 0 0 {name=xs1ep}
 C {lab_pin.sym} 880 -260 0 0 {name=l67 lab=inn}
 C {lab_pin.sym} 1040 -260 0 1 {name=l68 lab=yp}
 C {lab_pin.sym} 960 -320 0 0 {name=l69 lab=p1}
 C {lab_pin.sym} 960 -200 0 0 {name=l70 lab=p1b}
 C {lab_pin.sym} 920 -320 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 920 -200 0 0 {name=l72 lab=vss}
-C {tb/tgate_s1e.sym} 960 -80 0 0 {name=xs1en}
+C {tgate_s1e.sym} 960 -80 0 0 {name=xs1en}
 C {lab_pin.sym} 880 -80 0 0 {name=l73 lab=inp}
 C {lab_pin.sym} 1040 -80 0 1 {name=l74 lab=yn}
 C {lab_pin.sym} 960 -140 0 0 {name=l75 lab=p1}
@@ -100,14 +100,14 @@ C {lab_pin.sym} 960 -20 0 0 {name=l76 lab=p1b}
 C {lab_pin.sym} 920 -140 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 920 -20 0 0 {name=l78 lab=vss}
 T {merge switch and the next stage} 1220 -400 0 0 0.3 0.3 {}
-C {tb/tgate_sm.sym} 1300 -260 0 0 {name=xsmp}
+C {tgate_sm.sym} 1300 -260 0 0 {name=xsmp}
 C {lab_pin.sym} 1220 -260 0 0 {name=l79 lab=yp}
 C {lab_pin.sym} 1380 -260 0 1 {name=l80 lab=outp}
 C {lab_pin.sym} 1300 -320 0 0 {name=l81 lab=p2}
 C {lab_pin.sym} 1300 -200 0 0 {name=l82 lab=p2b}
 C {lab_pin.sym} 1260 -320 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1260 -200 0 0 {name=l84 lab=vss}
-C {tb/tgate_sm.sym} 1300 -80 0 0 {name=xsmn}
+C {tgate_sm.sym} 1300 -80 0 0 {name=xsmn}
 C {lab_pin.sym} 1220 -80 0 0 {name=l85 lab=yn}
 C {lab_pin.sym} 1380 -80 0 1 {name=l86 lab=outn}
 C {lab_pin.sym} 1300 -140 0 0 {name=l87 lab=p2}

@@ -80,48 +80,48 @@ C {lab_pin.sym} -520 -160 0 0 {name=l52 lab=p2b}
 C {lab_pin.sym} -520 -140 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} -520 -120 0 0 {name=l54 lab=vss}
 T {flip-around: S1 samples the input on the bottom plate, S2 takes it to the output in hold} -60 -640 0 0 0.3 0.3 {}
-C {tb/mimarray_cs.sym} 40 -480 0 0 {name=xcs}
+C {mimarray_cs.sym} 40 -480 0 0 {name=xcs}
 C {lab_pin.sym} 40 -520 0 0 {name=l55 lab=inn}
 C {lab_pin.sym} 40 -440 0 0 {name=l56 lab=bp}
 C {lab_pin.sym} 140 -520 0 1 {name=l57 lab=inp}
 C {lab_pin.sym} 140 -440 0 1 {name=l58 lab=bn}
 C {lab_pin.sym} 90 -420 0 1 {name=l59 lab=vss}
-C {tb/tgate_l.sym} 360 -500 0 0 {name=xs1p}
+C {tgate_l.sym} 360 -500 0 0 {name=xs1p}
 C {lab_pin.sym} 280 -500 0 0 {name=l60 lab=bp}
 C {lab_pin.sym} 440 -500 0 1 {name=l61 lab=ap}
 C {lab_pin.sym} 360 -560 0 0 {name=l62 lab=p1}
 C {lab_pin.sym} 360 -440 0 0 {name=l63 lab=p1b}
 C {lab_pin.sym} 320 -560 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 320 -440 0 0 {name=l65 lab=vss}
-C {tb/tgate_l.sym} 360 -320 0 0 {name=xs1n}
+C {tgate_l.sym} 360 -320 0 0 {name=xs1n}
 C {lab_pin.sym} 280 -320 0 0 {name=l66 lab=bn}
 C {lab_pin.sym} 440 -320 0 1 {name=l67 lab=an}
 C {lab_pin.sym} 360 -380 0 0 {name=l68 lab=p1}
 C {lab_pin.sym} 360 -260 0 0 {name=l69 lab=p1b}
 C {lab_pin.sym} 320 -380 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 320 -260 0 0 {name=l71 lab=vss}
-C {tb/tgate_s1e.sym} 660 -500 0 0 {name=xs1ep}
+C {tgate_s1e.sym} 660 -500 0 0 {name=xs1ep}
 C {lab_pin.sym} 580 -500 0 0 {name=l72 lab=inn}
 C {lab_pin.sym} 740 -500 0 1 {name=l73 lab=yp}
 C {lab_pin.sym} 660 -560 0 0 {name=l74 lab=p1e}
 C {lab_pin.sym} 660 -440 0 0 {name=l75 lab=p1eb}
 C {lab_pin.sym} 620 -560 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 620 -440 0 0 {name=l77 lab=vss}
-C {tb/tgate_s1e.sym} 660 -320 0 0 {name=xs1en}
+C {tgate_s1e.sym} 660 -320 0 0 {name=xs1en}
 C {lab_pin.sym} 580 -320 0 0 {name=l78 lab=inp}
 C {lab_pin.sym} 740 -320 0 1 {name=l79 lab=yn}
 C {lab_pin.sym} 660 -380 0 0 {name=l80 lab=p1e}
 C {lab_pin.sym} 660 -260 0 0 {name=l81 lab=p1eb}
 C {lab_pin.sym} 620 -380 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 620 -260 0 0 {name=l83 lab=vss}
-C {tb/tgate_s2.sym} 960 -500 0 0 {name=xs2p}
+C {tgate_s2.sym} 960 -500 0 0 {name=xs2p}
 C {lab_pin.sym} 880 -500 0 0 {name=l84 lab=yp}
 C {lab_pin.sym} 1040 -500 0 1 {name=l85 lab=bp}
 C {lab_pin.sym} 960 -560 0 0 {name=l86 lab=p2}
 C {lab_pin.sym} 960 -440 0 0 {name=l87 lab=p2b}
 C {lab_pin.sym} 920 -560 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 920 -440 0 0 {name=l89 lab=vss}
-C {tb/tgate_s2.sym} 960 -320 0 0 {name=xs2n}
+C {tgate_s2.sym} 960 -320 0 0 {name=xs2n}
 C {lab_pin.sym} 880 -320 0 0 {name=l90 lab=yn}
 C {lab_pin.sym} 1040 -320 0 1 {name=l91 lab=bn}
 C {lab_pin.sym} 960 -380 0 0 {name=l92 lab=p2}
@@ -129,14 +129,14 @@ C {lab_pin.sym} 960 -260 0 0 {name=l93 lab=p2b}
 C {lab_pin.sym} 920 -380 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 920 -260 0 0 {name=l95 lab=vss}
 T {merge switch and the next stage} 1160 -640 0 0 0.3 0.3 {}
-C {tb/tgate_sm.sym} 1260 -500 0 0 {name=xsmp}
+C {tgate_sm.sym} 1260 -500 0 0 {name=xsmp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l96 lab=yp}
 C {lab_pin.sym} 1340 -500 0 1 {name=l97 lab=outp}
 C {lab_pin.sym} 1260 -560 0 0 {name=l98 lab=p2}
 C {lab_pin.sym} 1260 -440 0 0 {name=l99 lab=p2b}
 C {lab_pin.sym} 1220 -560 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 1220 -440 0 0 {name=l101 lab=vss}
-C {tb/tgate_sm.sym} 1260 -320 0 0 {name=xsmn}
+C {tgate_sm.sym} 1260 -320 0 0 {name=xsmn}
 C {lab_pin.sym} 1180 -320 0 0 {name=l102 lab=yn}
 C {lab_pin.sym} 1340 -320 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 1260 -380 0 0 {name=l104 lab=p2}

@@ -28,7 +28,7 @@ C {lab_pin.sym} -100 -30 0 0 {name=l14 lab=in}
 C {vsource.sym} -100 60 0 0 {name=vpb value=0.5m}
 C {lab_pin.sym} -100 30 0 0 {name=l15 lab=in}
 C {lab_pin.sym} -100 90 0 0 {name=l16 lab=b}
-C {tb/tgate_l.sym} 100 0 0 0 {name=xdut}
+C {tgate_l.sym} 100 0 0 0 {name=xdut}
 C {lab_pin.sym} 20 0 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 180 0 0 1 {name=l18 lab=b}
 C {lab_pin.sym} 100 -60 0 1 {name=l19 lab=clk}
