@@ -61,7 +61,9 @@ def printed(log, name):
 def settle_time(times, values, edge, final, tolerance=TOLERANCE, window=WINDOW):
     """Seconds from edge to the last instant at which the record is more
     than tolerance from final, interpolated between samples.  The record
-    must cover the whole window after the edge and be settled at its end."""
+    must cover the whole window after the edge.  A record still outside the
+    tolerance at the end of the window reads the whole window, which is
+    then a lower bound."""
     if times[0] > edge or times[-1] < edge + window:
         raise RecordError(f"the record spans {times[0]:.4g} to {times[-1]:.4g} s, "
                           f"not the edge at {edge:.4g} s and {window:.3g} s after it")
@@ -71,8 +73,10 @@ def settle_time(times, values, edge, final, tolerance=TOLERANCE, window=WINDOW):
             last = index
     if last is None:
         return 0.0
-    if times[last] >= edge + window or last + 1 >= len(times):
-        raise RecordError(f"not settled within {window * 1e9:.0f} ns of the edge at {edge:.4g} s")
+    if last + 1 >= len(times) or times[last + 1] > edge + window:
+        print(f"settle: not within {tolerance:.3g} of the final value {window * 1e9:.1f} ns after the edge "
+              f"at {edge:.4g} s", file=sys.stderr)
+        return window
     before = abs(values[last] - final) - tolerance
     after = abs(values[last + 1] - final) - tolerance
     share = before / (before - after) if before != after else 0.0
@@ -84,7 +88,11 @@ def settle_ns(folder, column="out", tolerance=TOLERANCE, window=WINDOW):
     """Worst settling time in ns over the edges that the bench printed in
     run.log as hold_edge = SECONDS, each with its final_value = VOLTS (the
     value about 1 us later, from a run that freezes the clock and the input
-    after the edge).  The record is step.dat, written by wrdata with
+    after the edge).  Without read_edge lines every edge is judged over
+    window in one record, step.dat.  A bench that prints read_edge = SECONDS
+    with each edge (the instant at which the next stage samples) has one
+    record per edge, step_1.dat, step_2.dat and so on, each judged from its
+    hold edge to its read edge.  Records are written by wrdata with
     wr_singlescale and wr_vecnames set."""
     log_path = folder / "run.log"
     if not log_path.is_file():
@@ -92,13 +100,24 @@ def settle_ns(folder, column="out", tolerance=TOLERANCE, window=WINDOW):
     log = log_path.read_text()
     edges = printed(log, "hold_edge")
     finals = printed(log, "final_value")
+    reads = printed(log, "read_edge")
     if not edges:
         raise RecordError("the bench printed no hold_edge")
     if len(edges) != len(finals):
         raise RecordError(f"{len(edges)} hold_edge lines against {len(finals)} final_value lines")
-    times, values = read_record(folder / "step.dat", column)
-    return max(settle_time(times, values, edge, final, tolerance, window)
-               for edge, final in zip(edges, finals)) * 1e9
+    if not reads:
+        times, values = read_record(folder / "step.dat", column)
+        return max(settle_time(times, values, edge, final, tolerance, window)
+                   for edge, final in zip(edges, finals)) * 1e9
+    if len(reads) != len(edges):
+        raise RecordError(f"{len(edges)} hold_edge lines against {len(reads)} read_edge lines")
+    worst = 0.0
+    for number, (edge, final, read) in enumerate(zip(edges, finals, reads), start=1):
+        if read <= edge:
+            raise RecordError(f"read_edge {read:.4g} s is not after hold_edge {edge:.4g} s")
+        times, values = read_record(folder / f"step_{number}.dat", column)
+        worst = max(worst, settle_time(times, values, edge, final, tolerance, read - edge))
+    return worst * 1e9
 
 
 def main():

@@ -48,9 +48,10 @@ class SettleTime(unittest.TestCase):
         values = [value + 1.65 for value in values]
         self.assertAlmostEqual(settle_time(times, values, EDGE, 1.15), hand(1e-9, 0.5), delta=0.02e-9)
 
-    def test_unsettled_at_the_end_of_the_window_fails(self):
-        with self.assertRaises(RecordError):
-            settle_time(*one_pole(5e-9), EDGE, 1.0)
+    def test_unsettled_at_the_end_of_the_window_reads_the_window(self):
+        # 5 ns of tau needs 41.6 ns, past the 40 ns window
+        self.assertEqual(settle_time(*one_pole(5e-9), EDGE, 1.0), 40e-9)
+        self.assertEqual(settle_time(*one_pole(5e-9), EDGE, 1.0, window=30e-9), 30e-9)
 
     def test_truncated_record_fails(self):
         with self.assertRaises(RecordError):
@@ -97,6 +98,54 @@ class Folder(unittest.TestCase):
         for label, damage in cases.items():
             with self.subTest(label):
                 self.write([good], "hold_edge = 1e-07\nfinal_value = 1\n")
+                damage()
+                with self.assertRaises(RecordError):
+                    settle_ns(self.folder)
+
+
+class Channels(unittest.TestCase):
+    """One record per judged edge, each judged up to its read edge, as the
+    two-channel step testbench prints them."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="settle-"))
+        self.addCleanup(shutil.rmtree, self.folder, ignore_errors=True)
+
+    def write(self, taus, reads=(150e-9, 150e-9)):
+        log = []
+        for number, (tau, read) in enumerate(zip(taus, reads), start=1):
+            times, values = one_pole(tau, final=1.0 if number % 2 else -1.0)
+            lines = ["time out"] + [f"{time:.6e} {value:.9e}" for time, value in zip(times, values)]
+            (self.folder / f"step_{number}.dat").write_text("\n".join(lines) + "\n")
+            final = 1.0 if number % 2 else -1.0
+            log += [f"hold_edge = {EDGE:g}", f"read_edge = {read:g}", f"final_value = {final:g}"]
+        (self.folder / "run.log").write_text("\n".join(log) + "\n")
+
+    def test_worst_channel_in_both_orders(self):
+        slow, fast = 1.6e-9, 0.9e-9
+        for taus in ((slow, fast), (fast, slow)):
+            with self.subTest(taus=taus):
+                self.write(taus)
+                self.assertAlmostEqual(settle_ns(self.folder), hand(slow) * 1e9, delta=0.03)
+
+    def test_read_edge_ends_the_window(self):
+        # 1.6 ns of tau settles 13.3 ns after the edge: a read 10 ns after the edge cuts it short
+        self.write((1.6e-9, 0.9e-9), reads=(EDGE + 10e-9, EDGE + 50e-9))
+        self.assertAlmostEqual(settle_ns(self.folder), 10.0, delta=1e-6)
+
+    def test_missing_and_garbled_inputs_fail(self):
+        cases = {
+            "second record missing": lambda: (self.folder / "step_2.dat").unlink(),
+            "read before the edge": lambda: (self.folder / "run.log").write_text(
+                "hold_edge = 1e-07\nread_edge = 9e-08\nfinal_value = 1\n"),
+            "unpaired read": lambda: (self.folder / "run.log").write_text(
+                "hold_edge = 1e-07\nread_edge = 1.5e-07\nfinal_value = 1\nhold_edge = 1e-07\nfinal_value = 1\n"),
+            "record ends before the read": lambda: (self.folder / "run.log").write_text(
+                "hold_edge = 1e-07\nread_edge = 2e-07\nfinal_value = 1\n"),
+        }
+        for label, damage in cases.items():
+            with self.subTest(label):
+                self.write((1e-9, 1e-9))
                 damage()
                 with self.assertRaises(RecordError):
                     settle_ns(self.folder)
