@@ -16,7 +16,7 @@ PRIMITIVES += $(CASES)
 RINGS = ring_p_s ring_p_m ring_p_l ring_n_s ring_n_m ring_n_l
 CONFIGS = primitives sha comparator
 
-SHA_CELLS = ota_fcgb cmfb_sc tgate_s1e tgate_s2 tgate_sm mimarray_cs
+SHA_CELLS = ota_fcgb cmfb_sc tgate_s1e tgate_s2 tgate_sm mimarray_cs clkgen_nol
 
 # ota_fcgb with its booster loops broken out, for the loop benches only
 OPEN_CELLS = ota_fcgb_open
@@ -26,7 +26,7 @@ TESTBENCHES = $(patsubst xschem/tb/%.sch,build/netlist/%.spice,$(wildcard xschem
 NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.spice) $(OPEN_CELLS:%=build/netlist/%.spice) \
            $(TESTBENCHES)
 
-.PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clean
+.PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clock-schematics clean
 .PHONY: check-rings check-rings-all
 .PHONY: sizing print-configs print-rings
 
@@ -132,6 +132,10 @@ test:
 # core devices from sizing/sizes.json, the rest from xschem/ota/sizes.json
 ota-schematics:
 	python3 xschem/ota/generate.py
+
+# clkgen_nol and its testbench tb_clock from xschem/clock/sizes.json
+clock-schematics:
+	python3 xschem/clock/generate.py
 
 # .ci/run tallies its verdicts over these lists
 print-configs:
