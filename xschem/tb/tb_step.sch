@@ -24,8 +24,8 @@ T {20 MHz clock, 0.5 ns edges, rising at every 50 ns from 50 ns; it stops low af
 C {vsource.sym} -1200 -280 0 0 {name=vclk value="pwl(0 0 \{edge(50n)\} 0 \{edge(50.5n)\} \{vdd\} \{edge(75n)\} \{vdd\} \{edge(75.5n)\} 0 \{edge(100n)\} 0 \{edge(100.5n)\} \{vdd\} \{edge(125n)\} \{vdd\} \{edge(125.5n)\} 0 \{edge(150n)\} 0 \{edge(150.5n)\} \{vdd\} \{edge(175n)\} \{vdd\} \{edge(175.5n)\} 0 \{edge(200n)\} 0 \{edge(200.5n)\} \{vdd\} \{edge(225n)\} \{vdd\} \{edge(225.5n)\} 0 \{edge(250n)\} 0 \{edge(250.5n)\} \{vdd\} \{edge(275n)\} \{vdd\} \{edge(275.5n)\} 0 \{edge(300n)\} 0 \{edge(300.5n)\} \{vdd\} \{edge(325n)\} \{vdd\} \{edge(325.5n)\} 0 \{edge(350n)\} 0 \{edge(350.5n)\} \{vdd\} \{edge(375n)\} \{vdd\} \{edge(375.5n)\} 0 \{edge(400n)\} 0 \{edge(400.5n)\} \{vdd\} \{edge(425n)\} \{vdd\} \{edge(425.5n)\} 0)"}
 C {lab_pin.sym} -1200 -310 0 0 {name=l11 lab=clk}
 C {lab_pin.sym} -1200 -250 0 0 {name=l12 lab=0}
-T {input: +0.5 V for channel A's samples and -0.5 V for channel B's, so OUT steps by 1 V differential in every hold; through 50 Ohm per side} -1260 -120 0 0 0.3 0.3 {}
-C {vsource.sym} -1200 0 0 0 {name=vstep value="pwl(0 0.5 \{edge(51n)\} 0.5 \{edge(51.5n)\} -0.5 \{edge(101n)\} -0.5 \{edge(101.5n)\} 0.5 \{edge(151n)\} 0.5 \{edge(151.5n)\} -0.5 \{edge(201n)\} -0.5 \{edge(201.5n)\} 0.5 \{edge(251n)\} 0.5 \{edge(251.5n)\} -0.5 \{edge(301n)\} -0.5 \{edge(301.5n)\} 0.5 \{edge(351n)\} 0.5 \{edge(351.5n)\} -0.5)"}
+T {input: +0.5 V for channel A's samples and -0.5 V for channel B's, so OUT steps by 1 V differential in every hold; it moves 10 ns after each sampling instant, when both of the channel's S1e and S1 are off; through 50 Ohm per side} -1260 -120 0 0 0.3 0.3 {}
+C {vsource.sym} -1200 0 0 0 {name=vstep value="pwl(0 0.5 \{edge(60n)\} 0.5 \{edge(60.5n)\} -0.5 \{edge(110n)\} -0.5 \{edge(110.5n)\} 0.5 \{edge(160n)\} 0.5 \{edge(160.5n)\} -0.5 \{edge(210n)\} -0.5 \{edge(210.5n)\} 0.5 \{edge(260n)\} 0.5 \{edge(260.5n)\} -0.5 \{edge(310n)\} -0.5 \{edge(310.5n)\} 0.5 \{edge(360n)\} 0.5 \{edge(360.5n)\} -0.5)"}
 C {lab_pin.sym} -1200 -30 0 0 {name=l13 lab=step}
 C {lab_pin.sym} -1200 30 0 0 {name=l14 lab=0}
 C {vcvs.sym} -1060 0 0 0 {name=esourcep value=0.5}
@@ -69,7 +69,8 @@ C {code_shown.sym} -1260 280 0 0 {name=params only_toplevel=false value="* defau
 "}
 C {code_shown.sym} -1260 480 0 0 {name=start only_toplevel=false value="* channel A samples first, its first sampling instant is the rising edge at 50 ns;
 * channel B holds at t = 0, so its summing nodes and both control nodes start from set values
-ICLINES
+.ic v(xdut.xclk.master)=0 v(xdut.xclk.hold_a)=0 v(xdut.xclk.hold_b)=\{vdd\}
+.ic v(xdut.a_cmc)=1.2 v(xdut.b_cmc)=1.2 v(xdut.b_sp)=\{vdd/2\} v(xdut.b_sn)=\{vdd/2\}
 "}
 T {time points: corners every 0.5 ns over the judged slot, set by the control block} -400 -120 0 0 0.3 0.3 {}
 C {vsource.sym} -340 0 0 0 {name=vgrid value="pwl(0 0 1 0)"}
