@@ -88,8 +88,9 @@ set wr_vecnames
 * clock low after the falling edge inside the judged slot and freezes the input there, so its record
 * up to the read edge (the rising edge that ends the slot) is that of the running cell, and the
 * value 1 us after the hold edge is the final value. drift_uv is the change over the last 0.5 us.
-* Steps are at most 1 ns, and the grid source's corners force time points every 0.5 ns over the
-* judged slot: against 0.1 ns steps throughout, the judged time moves by less than 0.01 ns.
+* Steps are at most 5 ns, and the grid source's corners force time points every 0.5 ns over the
+* judged slot. At tt, 3.0 V, -40 C the judged time moved by 0.002 ns against 1 ns steps; against
+* 0.1 ns steps throughout, a stand-in of the cell moved by less than 0.01 ns.
 let corners = 101
 let pairs = vector(2 * corners)
 
@@ -102,7 +103,11 @@ while k < corners
   let k = k + 1
 end
 alter @vgrid[pwl] = pairs
-tran 1n 1260n 0 1n
+tran 5n 1260n 0 5n
+* a run that starts on the wrong channel has no falling edge of A's P1e here, and the failed
+* measure voids it
+meas tran start_a when v(xdut.a_p1e)=1.0 fall=1 from=50n to=55n
+let started = start_a
 let out = v(outp) - v(outn)
 let phase = v(xdut.a_p2) / v(vdd)
 meas tran hold_edge when phase=0.5 rise=3
@@ -125,7 +130,9 @@ while k < corners
   let k = k + 1
 end
 alter @vgrid[pwl] = pairs
-tran 1n 1310n 0 1n
+tran 5n 1310n 0 5n
+meas tran start_a when v(xdut.a_p1e)=1.0 fall=1 from=50n to=55n
+let started = start_a
 let out = v(outp) - v(outn)
 let phase = v(xdut.b_p2) / v(vdd)
 meas tran hold_edge when phase=0.5 rise=3
