@@ -20,12 +20,12 @@ C {lab_pin.sym} -840 -490 0 0 {name=l8 lab=0}
 C {isource.sym} -720 -520 0 0 {name=ibias value=20u}
 C {lab_pin.sym} -720 -550 0 0 {name=l9 lab=biassupply}
 C {lab_pin.sym} -720 -490 0 0 {name=l10 lab=ibias}
-T {20 MHz clock, 0.5 ns edges, rising at every 50 ns from 50 ns; it stops low after the falling edge before freeze} -1260 -400 0 0 0.3 0.3 {}
-C {vsource.sym} -1200 -280 0 0 {name=vclk value="pwl(0 0 \{edge(50n)\} 0 \{edge(50.5n)\} \{vdd\} \{edge(75n)\} \{vdd\} \{edge(75.5n)\} 0 \{edge(100n)\} 0 \{edge(100.5n)\} \{vdd\} \{edge(125n)\} \{vdd\} \{edge(125.5n)\} 0 \{edge(150n)\} 0 \{edge(150.5n)\} \{vdd\} \{edge(175n)\} \{vdd\} \{edge(175.5n)\} 0 \{edge(200n)\} 0 \{edge(200.5n)\} \{vdd\} \{edge(225n)\} \{vdd\} \{edge(225.5n)\} 0 \{edge(250n)\} 0 \{edge(250.5n)\} \{vdd\} \{edge(275n)\} \{vdd\} \{edge(275.5n)\} 0 \{edge(300n)\} 0 \{edge(300.5n)\} \{vdd\} \{edge(325n)\} \{vdd\} \{edge(325.5n)\} 0 \{edge(350n)\} 0 \{edge(350.5n)\} \{vdd\} \{edge(375n)\} \{vdd\} \{edge(375.5n)\} 0 \{edge(400n)\} 0 \{edge(400.5n)\} \{vdd\} \{edge(425n)\} \{vdd\} \{edge(425.5n)\} 0)"}
+T {20 MHz clock, 0.5 ns edges, rising at every 50 ns from 50 ns; the control block writes it}  -1260 -400 0 0 0.3 0.3 {}
+C {vsource.sym} -1200 -280 0 0 {name=vclk value="pwl(0 0 1 0)"}
 C {lab_pin.sym} -1200 -310 0 0 {name=l11 lab=clk}
 C {lab_pin.sym} -1200 -250 0 0 {name=l12 lab=0}
-T {input: +0.5 V for channel A's samples and -0.5 V for channel B's, so OUT steps by 1 V differential in every hold; it moves 10 ns after each sampling instant, when both of the channel's S1e and S1 are off; through 50 Ohm per side} -1260 -120 0 0 0.3 0.3 {}
-C {vsource.sym} -1200 0 0 0 {name=vstep value="pwl(0 0.5 \{edge(60n)\} 0.5 \{edge(60.5n)\} -0.5 \{edge(110n)\} -0.5 \{edge(110.5n)\} 0.5 \{edge(160n)\} 0.5 \{edge(160.5n)\} -0.5 \{edge(210n)\} -0.5 \{edge(210.5n)\} 0.5 \{edge(260n)\} 0.5 \{edge(260.5n)\} -0.5 \{edge(310n)\} -0.5 \{edge(310.5n)\} 0.5 \{edge(360n)\} 0.5 \{edge(360.5n)\} -0.5)"}
+T {input: +0.5 V for channel A's samples and -0.5 V for channel B's, so OUT steps by 1 V differential in every hold; it moves 10 ns after each sampling instant, when both of the channel's S1e and S1 are off, and the control block writes it; through 50 Ohm per side} -1260 -120 0 0 0.3 0.3 {}
+C {vsource.sym} -1200 0 0 0 {name=vstep value="pwl(0 0.5 1 0.5)"}
 C {lab_pin.sym} -1200 -30 0 0 {name=l13 lab=step}
 C {lab_pin.sym} -1200 30 0 0 {name=l14 lab=0}
 C {vcvs.sym} -1060 0 0 0 {name=esourcep value=0.5}
@@ -61,11 +61,8 @@ C {lab_pin.sym} 0 -470 0 0 {name=l37 lab=0}
 C {capa.sym} 120 -500 0 0 {name=cln m=1 value=1p}
 C {lab_pin.sym} 120 -530 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 120 -470 0 0 {name=l39 lab=0}
-C {code_shown.sym} -1260 280 0 0 {name=params only_toplevel=false value="* defaults for runs by hand; the corner's later .param vdd wins
+C {code_shown.sym} -1260 280 0 0 {name=params only_toplevel=false value="* default for runs by hand; the corner's later .param vdd wins
 .param vdd=3.3
-* every clock and input edge after freeze moves past the end of the run
-.param freeze=1
-.func edge(t) \{t + (t > freeze ? 1 : 0)\}
 "}
 C {code_shown.sym} -1260 480 0 0 {name=start only_toplevel=false value="* channel A samples first, its first sampling instant is the rising edge at 50 ns;
 * channel B holds at t = 0, so its summing nodes and both control nodes start from set values
@@ -84,66 +81,94 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Channel A holds from its sampling instant at 250 ns, channel B from 300 ns. Each run stops the
-* clock low after the falling edge inside the judged slot and freezes the input there, so its record
-* up to the read edge (the rising edge that ends the slot) is that of the running cell, and the
-* value 1 us after the hold edge is the final value. drift_uv is the change over the last 0.5 us.
+* Channel A holds from its sampling instant at 250 ns (run 1), channel B from 300 ns (run 2).
+* Each run stops the clock low after the falling edge inside the judged slot and freezes the input
+* there, so its record up to the read edge (the rising edge that ends the slot) is that of the
+* running cell, and the value 1 us after the hold edge is the final value. drift_uv is the change
+* over the last 0.5 us. The sources are written here for each run, which saves the reset that a
+* parameter change would need.
 * Steps are at most 5 ns, and the grid source's corners force time points every 0.5 ns over the
 * judged slot. At tt, 3.0 V, -40 C the judged time moved by 0.002 ns against 1 ns steps; against
 * 0.1 ns steps throughout, a stand-in of the cell moved by less than 0.01 ns.
-let corners = 101
-let pairs = vector(2 * corners)
+* each run opens a new plot, so every vector is made again inside the loop
+op
+foreach run 1 2
+  let supply = mean(v(vdd))
+  let edges = 8
+  let moves = 7
+  let corners = 101
+  let slot = 200e-9 + 50e-9 * $run
+  let freeze = slot + 26e-9
 
-alterparam freeze=276n
-reset
-let k = 0
-while k < corners
-  let pairs[2 * k] = 250e-9 + 0.5e-9 * k
-  let pairs[2 * k + 1] = 0
-  let k = k + 1
-end
-alter @vgrid[pwl] = pairs
-tran 5n 1260n 0 5n
-* a run that starts on the wrong channel has no falling edge of A's P1e here, and the failed
-* measure voids it
-meas tran start_a when v(xdut.a_p1e)=1.0 fall=1 from=50n to=55n
-let started = start_a
-let out = v(outp) - v(outn)
-let phase = v(xdut.a_p2) / v(vdd)
-meas tran hold_edge when phase=0.5 rise=3
-let read_edge = 300e-9
-print read_edge
-let later = hold_edge + 1u
-let half = hold_edge + 0.5u
-meas tran final_value find out at=$&later
-meas tran halfway find out at=$&half
-let drift_uv = 1e6 * (final_value - halfway)
-print drift_uv
-wrdata step_1.dat out
+  * clock: rising at 50 ns steps, high for 25 ns; corners after freeze move 1 s on
+  let clock = 0 * vector(2 + 8 * edges)
+  let k = 0
+  while k < edges
+    let rise = 50e-9 * (k + 1)
+    let clock[2 + 8 * k] = rise
+    let clock[4 + 8 * k] = rise + 0.5e-9
+    let clock[5 + 8 * k] = supply
+    let clock[6 + 8 * k] = rise + 25e-9
+    let clock[7 + 8 * k] = supply
+    let clock[8 + 8 * k] = rise + 25.5e-9
+    let k = k + 1
+  end
+  let late = (clock gt freeze) * (vector(2 + 8 * edges) % 2 eq 0)
+  let clock = clock + late
 
-alterparam freeze=326n
-reset
-let k = 0
-while k < corners
-  let pairs[2 * k] = 300e-9 + 0.5e-9 * k
-  let pairs[2 * k + 1] = 0
-  let k = k + 1
+  * input: +0.5 for A's samples, -0.5 for B's, moving 10 ns after each sampling instant
+  let input = 0 * vector(2 + 4 * moves)
+  let input[1] = 0.5
+  let k = 0
+  while k < moves
+    let move = 50e-9 * (k + 1) + 10e-9
+    let level = 0.5 - (k % 2)
+    let input[2 + 4 * k] = move
+    let input[3 + 4 * k] = level
+    let input[4 + 4 * k] = move + 0.5e-9
+    let input[5 + 4 * k] = -level
+    let k = k + 1
+  end
+  let late = (input gt freeze) * (vector(2 + 4 * moves) % 2 eq 0)
+  let input = input + late
+
+  let grid = 0 * vector(2 * corners)
+  let k = 0
+  while k < corners
+    let grid[2 * k] = slot + 0.5e-9 * k
+    let k = k + 1
+  end
+
+  alter @vclk[pwl] = clock
+  alter @vstep[pwl] = input
+  alter @vgrid[pwl] = grid
+  let stop = slot + 1.01u
+  tran 5n $&stop 0 5n
+
+  * a run that starts on the wrong channel has no falling edge of A's P1e here, and the failed
+  * measure voids it
+  meas tran start_a when v(xdut.a_p1e)=1.0 fall=1 from=50n to=55n
+  let started = start_a
+  let out = v(outp) - v(outn)
+  if $run = 1
+    let phase = v(xdut.a_p2) / v(vdd)
+  else
+    let phase = v(xdut.b_p2) / v(vdd)
+  end
+  meas tran hold_edge when phase=0.5 rise=3
+  let read_edge = 250e-9 + 50e-9 * $run
+  print read_edge
+  let later = hold_edge + 1u
+  let half = hold_edge + 0.5u
+  meas tran final_value find out at=$&later
+  meas tran halfway find out at=$&half
+  let drift_uv = 1e6 * (final_value - halfway)
+  print drift_uv
+  if $run = 1
+    wrdata step_1.dat out
+  else
+    wrdata step_2.dat out
+  end
 end
-alter @vgrid[pwl] = pairs
-tran 5n 1310n 0 5n
-meas tran start_a when v(xdut.a_p1e)=1.0 fall=1 from=50n to=55n
-let started = start_a
-let out = v(outp) - v(outn)
-let phase = v(xdut.b_p2) / v(vdd)
-meas tran hold_edge when phase=0.5 rise=3
-let read_edge = 350e-9
-print read_edge
-let later = hold_edge + 1u
-let half = hold_edge + 0.5u
-meas tran final_value find out at=$&later
-meas tran halfway find out at=$&half
-let drift_uv = 1e6 * (final_value - halfway)
-print drift_uv
-wrdata step_2.dat out
 .endc
 "}
