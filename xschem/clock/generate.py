@@ -17,6 +17,28 @@ draw.NOTE = ('T {written by xschem/clock/generate.py from xschem/clock/sizes.jso
 sizes = json.loads(SIZES.read_text())
 
 
+def check(entry, where):
+    # the layout generators refuse what this lets through, so fail here first
+    if isinstance(entry, list):
+        for index, item in enumerate(entry):
+            check(item, f'{where}[{index}]')
+    elif isinstance(entry, dict) and 'l' in entry:
+        if entry['l'] < 0.5:
+            raise SystemExit(f'{SIZES.name}: {where}.l is {entry["l"]} um, below 0.5 um')
+        for key in ('w', 'wn', 'wp'):
+            if key in entry:
+                finger = entry[key] / entry['nf']
+                if abs(finger * 200 - round(finger * 200)) > 1e-6 or finger < 0.42:
+                    raise SystemExit(f'{SIZES.name}: {where}.{key} / nf is {finger:g} um, '
+                                     'off the 5 nm grid or below 0.42 um')
+    elif isinstance(entry, dict):
+        for key, item in entry.items():
+            check(item, f'{where}.{key}' if where else key)
+
+
+check(sizes, '')
+
+
 def inverter(name, size, source, output):
     return [nmos(f'{name}n', size['n'], output, source, 'VSS'),
             pmos(f'{name}p', size['p'], output, source, 'VDD')]
@@ -91,18 +113,18 @@ def divider(size):
 def channel(x, other):
     # hold_x rises at the channel's sampling instant and falls at the end of its hold slot;
     # p1_on_x and p2_on_x sense the driven complements and hold each phase off until the other has cut off
-    X = x.upper()
+    upper = x.upper()
     return (nand(f'x{x}pulse', sizes['nand'], 'ck', f'sel_{x}', f'pulse_{x}')
             + nand(f'x{x}hold', sizes['nand'], f'pulse_{x}', f'hold_{other}', f'hold_{x}')
             + inverter(f'x{x}release', sizes['release'], f'hold_{x}', f'hold_{x}_b')
             + nor(f'x{x}sample', sizes['nor'], f'hold_{x}', f'p2_on_{x}', f'sample_{x}')
             + chain(f'x{x}lead', sizes['lead'], sizes['lead']['stages'], f'sample_{x}', f'sample_late_{x}')
             + nor(f'x{x}holdgo', sizes['nor'], f'hold_{x}_b', f'p1_on_{x}', f'hold_go_{x}')
-            + chain(f'x{x}gap1', sizes['gap'], sizes['gap']['stages'], f'{X}_P1B', f'p1_on_{x}')
-            + chain(f'x{x}gap2', sizes['gap'], sizes['gap']['stages'], f'{X}_P2B', f'p2_on_{x}')
-            + buffer(f'x{x}p1e', sizes['buffer_p1e'], f'sample_{x}', f'{X}_P1E', f'{X}_P1EB')
-            + buffer(f'x{x}p1', sizes['buffer_p1'], f'sample_late_{x}', f'{X}_P1', f'{X}_P1B')
-            + buffer(f'x{x}p2', sizes['buffer_p2'], f'hold_go_{x}', f'{X}_P2', f'{X}_P2B'))
+            + chain(f'x{x}gap1', sizes['gap'], sizes['gap']['stages'], f'{upper}_P1B', f'p1_on_{x}')
+            + chain(f'x{x}gap2', sizes['gap'], sizes['gap']['stages'], f'{upper}_P2B', f'p2_on_{x}')
+            + buffer(f'x{x}p1e', sizes['buffer_p1e'], f'sample_{x}', f'{upper}_P1E', f'{upper}_P1EB')
+            + buffer(f'x{x}p1', sizes['buffer_p1'], f'sample_late_{x}', f'{upper}_P1', f'{upper}_P1B')
+            + buffer(f'x{x}p2', sizes['buffer_p2'], f'hold_go_{x}', f'{upper}_P2', f'{upper}_P2B'))
 
 
 phases = []
@@ -130,6 +152,7 @@ PROBES = [('s1lo', 'tgate_l.sym', 'low', 'P1', 'P1B'),
           ('sm', 'tgate_sm.sym', 'vcm', 'P2', 'P2B')]
 PHASES = ['P1E', 'P1EB', 'P1', 'P1B', 'P2', 'P2B']
 
+# judged rising CLK edges; before the first every node has been still for 50 ns, as in a running clock
 EDGES = (50, 100, 150)
 WINDOW = 24
 STOP = 165
@@ -169,15 +192,12 @@ class Sheet:
         path.write_text('\n'.join(head + self.lines) + '\n')
 
 
-def nanoseconds(value):
-    return f'{value}n'
-
-
 def control():
     lines = ['.control', 'set num_threads=1', '',
              f'tran 0.1n {STOP}n 0 0.2n', '',
              '* conduction: probe current less its twin, which carries the same gate coupling',
              'let clk_fraction = v(clk) / v(vdd)']
+    # on values late in each phase, where every gate has settled
     on_window = {'a': {'sample': (40, 48), 'hold': (90, 98)},
                  'b': {'sample': (90, 98), 'hold': (40, 48)}}
     for x in 'ab':
@@ -239,12 +259,10 @@ def control():
         for phase in PHASES:
             net = f'{x}_{phase}'.lower()
             lines.append(f'let u_{net} = v({net}) / v(vdd)')
-            for direction in ('rise', 'fall'):
-                lines.append(f'meas tran {direction}_{net} trig u_{net} val=0.1 {direction}=1 td={EDGES[0] - 1}n '
-                             f'targ u_{net} val=0.9 {direction}=1 td={EDGES[0] - 1}n'
-                             if direction == 'rise' else
-                             f'meas tran {direction}_{net} trig u_{net} val=0.9 {direction}=1 td={EDGES[0] - 1}n '
-                             f'targ u_{net} val=0.1 {direction}=1 td={EDGES[0] - 1}n')
+            for direction, first, last in (('rise', 0.1, 0.9), ('fall', 0.9, 0.1)):
+                after = f'{direction}=1 td={EDGES[0] - 1}n'
+                lines.append(f'meas tran {direction}_{net} trig u_{net} val={first} {after} '
+                             f'targ u_{net} val={last} {after}')
                 edges.append(f'{direction}_{net}')
     lines += collect('edges', edges)
 
@@ -315,6 +333,7 @@ def testbench():
         '.param vdd=3.3',
         '.param dv=20m',
         '* trapezoidal integration rang on the phase nets and put +-10 uA into the probes after each edge',
+        '* at reltol 1e-3 the step control moved the instants of the two channels apart by up to 12 ps at ss',
         '.option method=gear reltol=1e-4',
         '* channel A samples first: its first instant is the rising edge at 50 ns',
         '.ic v(xdut.master)=0 v(xdut.hold_a)=0 v(xdut.hold_b)={vdd}', '']))
