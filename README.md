@@ -238,6 +238,108 @@ a sense pair's tail current in either half. `signoff/sha.toml` lists
 `ota_fcgb_open` as a cell, so that signoff netlists it as it does ota_fcgb,
 and judges its rows on the schematic.
 
+## Clock generator
+
+`clkgen_nol` makes the switch phases of both channels from the 20 MHz CLK.
+`xschem/clock/generate.py` writes it from `xschem/clock/sizes.json`
+(`make clock-schematics`) out of the mos_n and mos_p symbols, with tgate in
+the divider, all thick-oxide.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply |
+| CLK | 20 MHz master clock, 0 to VDD |
+| A_P1E, A_P1EB | CLK and CLKB of channel A's S1e |
+| A_P1, A_P1B | CLK and CLKB of channel A's S1, and P1, P1B of its cmfb_sc |
+| A_P2, A_P2B | CLK and CLKB of channel A's S2 and SM, and P2, P2B of its cmfb_sc |
+| B_P1E ... B_P2B | the same for channel B |
+
+A master-slave divider of transmission gates toggles its two selects on the
+falling CLK edge, so they are still for about 24 ns before each rising edge. At
+the rising edge a NAND of the buffered clock and one channel's select sets a
+cross-coupled NAND latch, whose outputs hold_a and hold_b mark the channel
+that holds. Both sampling instants therefore pass through the same two
+gates, and the divider only chooses which one fires. The divider has a clock
+buffer of its own, so that its data-dependent load stays off the clock of
+the two NAND gates. In each channel a NOR gate makes P1e from the latch,
+two long-channel inverters delay it into P1, and a second NOR gate makes P2.
+P2 waits until P1B, sensed through three long-channel inverters, shows S1
+off, and P1e waits for P2B in the same way. A long-channel inverter in the
+release path makes SM open well after the rising edge. Every phase and its
+complement are driven from one node through three stages of equal size, an
+always-on pass gate taking the place of the first inverter on the true side.
+
+At the rising CLK edge that ends channel A's sampling slot, S1e cuts off
+0.65 to 1.20 ns after the edge, which is channel A's sampling instant. S1
+cuts off 1.1 to 2.6 ns later, and S2 and SM close after a further gap. At the
+next rising edge, which ends the hold slot, SM and S2 open, and S1e and S1
+close a gap after S2 is off. Channel B's instant falls on that same edge, and
+its phases are channel A's shifted by 50 ns.
+
+The divider and the latch need a start state. With CLK low at t = 0 and
+rising edges at 50, 100, 150 ns and so on, these lines make channel A sample
+first, with its first instant at the edge at 50 ns:
+
+```
+.ic v(xdut.master)=0 v(xdut.hold_a)=0 v(xdut.hold_b)={vdd}
+```
+
+The cell is xdut in tb_clock. In the benches of sha_2ch, where it is
+instance xclk inside xdut, the nets are v(xdut.xclk.master),
+v(xdut.xclk.hold_a) and v(xdut.xclk.hold_b).
+
+The next stage reads OUT at the rising CLK edge that ends a hold slot, and
+the step and tone testbenches read it at the 50 % point of that edge. SM
+keeps at least 90 % of its on conductance until 1.31 ns after that point at
+worst. That is 0.66 ns after the generator's own sampling instant at the same
+edge, so a next stage clocked by a generator of this design also samples
+before SM opens.
+
+The testbench `xschem/tb/tb_clock.sch`, written by the same script, loads
+the cell with each channel's real switches: two tgate_l with both terminals
+at VCM - 0.25 V and at VCM + 0.25 V, two each of tgate_s1e, tgate_s2 and
+tgate_sm at VCM, and a cmfb_sc. Controlled sources copy every phase onto
+probe switches of the same cells. Each probe has 20 mV across it and an
+identical twin has none, so the difference of their currents is the
+conduction without the gate coupling. Times are read where a switch's
+conductance crosses 1 % of its on value, after the rising edges at 50, 100
+and 150 ns. The deck integrates with Gear's method at reltol 1e-4, because
+trapezoidal integration rang on the phase nets and put 10 uA into the
+probes, and at reltol 1e-3 the step control moved the two instants apart by
+up to 12 ps. `tests/test_clock.py` finds the lead again from the gate
+voltages and DC sweeps of the switches, and requires a failure when the
+S1e probes lose their twins. It also prints the time of one run, which was
+13.7 to 15.8 s at tt with one ngspice thread on a shared machine. By
+ngspice's rusage, about 7.5 s of that reads and expands the kit's models and
+5.4 s is the transient. A run at ss, 125 C, 3.0 V took 15.9 s.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| thd_clock_lead | S1e off to S1 off, input at VCM -+ 0.25 V | at least 0.5 ns | S1 opening 0.1 ns before S1e leaves about 8 fC on Cs (THD near -49 dB), and the margin covers mismatch and the wiring of the long S1 lines |
+| thd_clock_gap | S1e and S1 off to S2 on, and S2 off to S1e and S1 on | at least 0.5 ns | an overlap drives the op-amp output from the input source; the gap is smallest at ff |
+| spur_clock_order | one channel's S1e off to the other channel's S1 on | at least 0.5 ns | the channels share the input behind 50 Ohm |
+| settling_clock_merge | the opening SM off to the other SM on | at least 0.5 ns | two merge switches on at once join the op-amp outputs |
+| settling_clock_edge | slowest 10-90 % edge of any phase | at most 1 ns | the settling rows count from the hold edge with 0.5 ns bench edges |
+| spur_clock_skew | B's instant against A's plus 50 ns, larger of both orders | within 31 ps | -80 dBc at 1.0156 MHz, 20 dB below the spur row |
+| settling_clock_read | rising CLK edge to the opening SM below 90 % | at least 0.5 ns | SM must stay on past the read instant |
+| current_clock | mean supply current of clkgen_nol | at most 0.3 mA | the share of the cell budget for clocks |
+
+The rows run at every corner and at the four vertices of 3.0 to 3.6 V and
+-40 to 125 C. `signoff run signoff/sha.toml` at commit a2591fe met every row
+on the schematic. They stay in `signoff/pending` until clkgen_nol is laid
+out.
+
+| Row | Worst | At |
+|---|---|---|
+| thd_clock_lead | 1.09 ns | ff, -40 C, 3.6 V |
+| thd_clock_gap | 1.16 ns | ff, -40 C, 3.6 V |
+| spur_clock_order | 3.26 ns | ff, -40 C, 3.6 V |
+| settling_clock_merge | 1.67 ns | ff, -40 C, 3.6 V |
+| settling_clock_edge | 0.46 ns | ss, 125 C, 3.0 V |
+| spur_clock_skew | 1.8 ps | ss, 125 C, 3.0 V |
+| settling_clock_read | 1.31 ns | ff, -40 C, 3.6 V |
+| current_clock | 0.158 mA (0.137 mA at ff, -40 C, 3.6 V) | ff, 125 C, 3.6 V |
+
 ## Commands
 
 | Command | Does |
@@ -248,6 +350,7 @@ and judges its rows on the schematic.
 | `make check-rings CELL=name` | the guard-ring enclosure check on one built layout |
 | `make sizing` | reruns the device sweeps and the budget |
 | `make ota-schematics` | rewrites the OTA schematics from their sizes |
+| `make clock-schematics` | rewrites clkgen_nol and its testbench from their sizes |
 
 ## Tools
 
