@@ -83,7 +83,7 @@ set wr_vecnames
 
 * Channel A holds from its sampling instant at 250 ns (run 1), channel B from 300 ns (run 2).
 * Each run stops the clock low after the falling edge inside the judged slot and freezes the input
-* there, so its record up to the read edge (the rising edge that ends the slot) is that of the
+* there, so its record up to the read edge (the 50 % point of the rising edge that ends the slot) is that of the
 * running cell, and the value 1 us after the hold edge is the final value. drift_uv is the change
 * over the last 0.5 us. The sources are written here for each run, which saves the reset that a
 * parameter change would need.
@@ -156,7 +156,7 @@ foreach run 1 2
     let phase = v(xdut.b_p2) / v(vdd)
   end
   meas tran hold_edge when phase=0.5 rise=3
-  let read_edge = 250e-9 + 50e-9 * $run
+  let read_edge = 250.25e-9 + 50e-9 * $run
   print read_edge
   let later = hold_edge + 1u
   let half = hold_edge + 0.5u

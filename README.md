@@ -340,6 +340,94 @@ out.
 | settling_clock_read | 1.31 ns | ff, -40 C, 3.6 V |
 | current_clock | 0.158 mA (0.137 mA at ff, -40 C, 3.6 V) | ff, 125 C, 3.6 V |
 
+## Sample-and-hold cell
+
+`sha_2ch` holds two identical flip-around channels, each with its own
+ota_fcgb, cmfb_sc, the Cs arrays mimarray_cs (15 units of 7.9 um per side),
+the input switches S1 (tgate_l), the top-plate switches S1e (tgate_s1e), the
+feedback switches S2 (tgate_s2) and the merge switches SM (tgate_sm), which
+put the holding channel's outputs on OUTP and OUTN. clkgen_nol drives both
+channels, and `sha_bias` mirrors the single IBIAS into one 20 uA output for
+each op-amp, because two op-amps on one IBIAS node split it (199.7 uA in
+each tail instead of 400 uA). `xschem/sha/generate.py` writes both cells
+from `xschem/sha/sizes.json` (`make sha-schematics`).
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply, 3.0 to 3.6 V, one ground for the whole cell |
+| CLK | 20 MHz master clock, 0 to VDD |
+| INP, INN | 1 Vpp differential input around VCM |
+| OUTP, OUTN | merged 20 MS/s held output |
+| VCM | common-mode reference, VDD/2 |
+| IBIAS | 20 uA reference current into the cell |
+
+Each channel samples on the bottom plates of Cs while S1e holds its op-amp
+in unity gain, so the top plates store VCM plus the op-amp's offset. S1e
+opens first at the channel's sampling instant, S1 follows, and in hold S2
+closes the loop around Cs and SM joins the channel to OUT. The next stage
+must sample OUT at the 50 % point of the rising CLK edge that ends the hold
+slot, because SM kicks OUT by 23 to 29 mV differential as it opens, and the
+clock generator keeps SM on until at least 1.31 ns after that point
+(settling_clock_read). The bias copies are 20 uA within 2.6 % at every corner
+and vertex (largest at ff, 125 C, 3.6 V), with long-channel mirrors, which
+`tests/test_sha_bias.py` holds to 3 %.
+
+The step testbench `xschem/tb/tb_step.sch` drives the cell through 50 Ohm
+per side, with 1 pF on each output. The input is +0.5 V differential for
+channel A's samples and -0.5 V for channel B's, so OUT steps by 1 V in every
+hold slot, and it moves 10 ns after each sampling instant, when the
+channel's S1e and S1 are off. The control block writes the clock and the
+input for two runs. Run 1 judges channel A's hold from its instant at 250
+ns and run 2 channel B's from 300 ns. Each run stops CLK low after the
+falling edge inside the judged slot and freezes the input there. Up to the
+read edge, 50 ns after the slot starts, the run is therefore that of the
+running cell, and the output 1 us after the hold edge (P2's 50 % point) is
+the final value. `benches/settle.py` takes the last time at which OUT lies
+more than 1 V/4096 from that value, from the hold edge to the read edge,
+worst of both runs (row settling). A run that does not start on channel A
+fails. The start state is set with `.ic` on the clock generator as above,
+on both control nodes (1.2 V) and on channel B's summing nodes, which float
+in hold at t = 0.
+
+The drift of the held output between 0.5 and 1 us after the hold edge reads
+0.0 uV at every vertex, including 125 C, because the schematic netlists
+give the switches no junction areas and ngspice then has no leakage to
+integrate. Taken from the off current of a tgate_s1e with junctions of
+0.29 um (26 pA per side at 125 C), the drift is about 13 uV over 1 us, 0.05
+of the 244 uV limit (*Design review*, section Review of the clock generator and the two-channel cell, N7). The extracted cell will carry
+the junctions.
+
+`signoff run signoff/sha.toml` at commit 3d2a4ad met settling on the
+schematic at every corner and vertex, worst 13.10 ns at ss, -40 C, 3.0 V.
+The fault input_pair_half_w (half the width on the INN half of both
+op-amps' input pairs) reads 14.82 ns at ff, -40 C, 3.0 V on the schematic,
+so settling does not catch it, and it is listed in `signoff/pending`.
+
+## Run time
+
+The times are those of one ngspice thread on this machine, with the deck
+that signoff writes for the schematic. About 3.5 s of each is ngspice
+reading the kit's models.
+
+| Bench | Run | Time | Budget (*drogue-cells architecture*, Run time) |
+|---|---|---|---|
+| step | two runs of 1.26 and 1.31 us, tt, -40 C, 3.0 V | 16.8 s | 15 s |
+| 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 5 ns step limit | 11.9 s (8.7 s transient) | none |
+| 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 1 ns step limit | 14.5 s (11.7 s transient) | none |
+| clock | 200 ns of clkgen_nol with its loads, tt | 13.7 to 15.8 s | none |
+
+The step bench is 1.8 s over its budget. Two changes have been made to get
+there: a 5 ns step limit with forced time points every 0.5 ns over the
+judged slot only (19.3 s before, 26.7 s with 1 ns steps throughout), and
+sources written by the control block, which saves the reset that a
+parameter change needs (2.5 s). What remains is the lead-in of five slots,
+which the control nodes' start needs, and the kit's model parsing. The
+next step is to judge the first hold after the control nodes settle, once
+the layout gives the corners' own start values. A tone run (3.8 us with a
+six-period lead-in) is expected at about 36 s against its 60 s budget, and
+a tone256 run (13.9 us) at about 125 s against 240 s, from the 5 ns figure
+above; both are timed with the tone benches.
+
 ## Commands
 
 | Command | Does |
@@ -351,6 +439,7 @@ out.
 | `make sizing` | reruns the device sweeps and the budget |
 | `make ota-schematics` | rewrites the OTA schematics from their sizes |
 | `make clock-schematics` | rewrites clkgen_nol and its testbench from their sizes |
+| `make sha-schematics` | rewrites sha_2ch and sha_bias from their sizes |
 
 ## Tools
 
