@@ -80,8 +80,12 @@ Findings of the design review
        before layout. Dropping the 0.1 ns limit alone saves little (62 s
        against 64 s per 200 ns), because switching edges set the step.
      - The bench times that ``make test`` prints, starting with the first
-       SHA bench, and the CI wall time.
-     - open
+       SHA bench, and the CI wall time. The first SHA benches were timed on
+       the schematic (README, section Run time): 1 us of the clocked cell
+       costs 8.7 s of transient at a 5 ns step limit, so a tone run is
+       expected near 36 s and a tone256 run near 125 s. The step run takes
+       16.8 s against 15 s.
+     - step 1.8 s over, tone benches to be timed
    * - R4
      - Settling budget counted slew and load wrongly
      - Each side of a fully differential folded cascode slews with
@@ -220,9 +224,14 @@ script.
        moves that final value (1 nA into 1 pF is 1 mV per us), so the run
        must hold the output with its switches as in the hold phase and the
        drift must be measured before the row is trusted.
-     - A row of the project's configuration on the step bench, which comes
-       with the SHA schematic.
-     - not built yet, open
+     - The row settling on the step bench of ``sha_2ch``: each run stops
+       CLK after the falling edge inside the judged slot, and the final
+       value is the output 1 us after the hold edge in the same run, which
+       shares every edge with the running cell up to the read edge. Met on
+       the schematic at every corner and vertex, worst 13.10 ns at ss,
+       -40 C, 3.0 V. The drift over the last 0.5 us reads 0.0 uV, because
+       the schematic carries no junction areas (N7 below).
+     - met on the schematic, open for the layout
    * - 2
      - Cs held at 1 pF misses the snr row to avoid a settling cost that does
        not exist
@@ -633,3 +642,172 @@ of Vds - Vdsat over +-0.25 V per side at the 12 vertices. It did not check a
 late complement clock at the CMFB's phase hand-over, supply steps, the sense
 shares on mismatch at vertices other than ff, -40 C, 3.6 V, or the noise
 term of the second bank loading the outputs while sampling.
+
+Review of the clock generator and the two-channel cell
+------------------------------------------------------
+
+The clock generator, the bias cell, the ``sha_2ch`` schematic and the step
+testbench were built in one step. Before building, a reviewer who was given
+only the issue that asked for them and *drogue-cells architecture* hunted
+faults by hand and with small ngspice runs on the kit models (stand-in
+decks, macro op-amps, kit transmission gates), without the project's cells.
+Its findings are N1 to N7. The rows after them close the cases that the
+issue named (the clocking review's C1, C3 and C4, the op-amp review's O3
+and O4, case 1 and R3) and add what was found while building (W1 to W4).
+Figures come from ``signoff run signoff/sha.toml`` or ``signoff sim
+signoff/sha.toml BENCH --schematic`` on the schematic, or from one-thread
+ngspice runs of copies of those decks. Nothing was run on extracted
+netlists or with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - N1
+     - If S1e closes at the end of the hold while S2 and SM still conduct,
+       Cs is shorted across the output that SM drives onto OUT. On the
+       reviewer's toy channel a 0.5 ns lead of S1e moved OUT by 57 mV
+       differential after SM opened, 0.3 ns by 24 mV.
+     - serious
+     - P1e rises only after the channel's P2B, sensed through three
+       inverters, shows S2 and SM off (clkgen_nol's NOR of hold and
+       p2_on).
+     - thd_clock_gap measures S2 off to S1e and S1 conducting at 1 %
+       conductance as well as the opening gap, worst 1.16 ns at ff,
+       -40 C, 3.6 V against 0.5 ns.
+   * - N2
+     - A comparison that runs past the rising edge ending the hold lets
+       the running cell see edges that a stopped-clock reference lacks
+       (about 1 LSB per edge on extracted wiring), and settling reads near
+       49 ns.
+     - serious
+     - The final value comes from the same run that is judged, and the
+       comparison ends at the read edge, the 50 % point of that rising
+       edge. No edge lies between the stop and the read edge.
+     - The step testbench and ``tests/test_settle.py`` (a read edge that
+       cuts a slow record short reads the whole window).
+   * - N3
+     - An ``.ic`` on the divider's output alone lets the divider start in
+       the wrong state at three of eight corners of the reviewer's
+       stand-in, so channel B would sample first; a misspelt node in
+       ``.ic`` only warns.
+     - serious
+     - The ``.ic`` sets the master latch and both outputs of the hold latch
+       (``master``, ``hold_a``, ``hold_b``). The step testbench measures
+       channel A's first P1e fall between 50 and 55 ns and uses it, so a
+       run that starts on channel B fails.
+     - A run of the step deck with the ``.ic`` of channel B first failed
+       with ``start_a`` out of its interval.
+   * - N4
+     - The kit's model parsing takes seconds per process, so a bench of
+       three processes pays it three times.
+     - serious
+     - The step bench runs both channels in one ngspice process and writes
+       the sources between runs instead of a reset. About 3.5 s of the
+       16.8 s step run is the models, which signoff's deck header sets.
+     - The run-time table of the README.
+   * - N5
+     - A 1:1 bias mirror at L = 0.5 um copies 1.17 to 1.61 times at the
+       corners, and about 2.2 mA of the cell's current scales with it, so
+       the current row fails at ff.
+     - serious
+     - ``sha_bias`` uses L = 4 um mirrors; every copy is within 2.6 % of
+       20 uA (largest at ff, 125 C, 3.6 V). An nfet with 3 um fingers at
+       L = 4 um stops ngspice (W2), so the n mirror has 4 um fingers.
+     - ``tests/test_sha_bias.py`` at every corner and vertex, 3 %.
+   * - N6
+     - Order rows written for one hand-over miss a fault at the other.
+     - minor
+     - spur_clock_order and settling_clock_merge take the worst of the
+       hand-overs after the rising edges at 50, 100 and 150 ns, A to B and
+       B to A.
+     - The clock testbench.
+   * - N7
+     - The schematic netlists give every device ad = as = pd = ps = 0, so
+       an off switch leaks 5e-21 A and the drift of the held output reads
+       zero. With 0.29 um junctions a tgate_s1e leaks 26 pA per side at
+       125 C, about 13 uV over 1 us, 0.05 of 1 V/4096.
+     - minor
+     - The drift is stated from that figure until the extracted cell,
+       which carries the junctions, is run.
+     - drift_uv of the step testbench on the extracted cell.
+   * - C1
+     - The divider skew: a NAND latch fed by the divider puts channel A's
+       instant on the divider's rising edge and channel B's on its falling
+       edge, 0.2 to 0.3 ns apart.
+     - serious
+     - Both instants come from the rising CLK edge through one NAND with a
+       settled select and the cross-coupled latch, and the divider has its
+       own clock buffer, because a shared one moved A against B by 9 ps.
+     - spur_clock_skew, worst 1.8 ps at ss, 125 C, 3.0 V against 31 ps.
+   * - C3
+     - The shared edges of the reference run: a reference that stops CLK
+       right after the hold edge lacks the falling edge 25 ns into the hold.
+     - serious
+     - CLK stops low after that falling edge and the input freezes there;
+       the judged record and the final value are one run.
+     - The step testbench.
+   * - C4
+     - The lead at cut-off: a 0.3 ns mid-swing lead lets S1 open before S1e
+       over the lower half of the input range.
+     - serious
+     - The lead is measured between the two switches' conductances falling
+       to 1 % at VCM -+ 0.25 V, and every phase and its complement come from
+       matched three-stage buffers.
+     - thd_clock_lead, worst 1.09 ns at ff, -40 C, 3.6 V against 0.5 ns;
+       ``tests/test_clock.py`` finds the lead again from the gate voltages
+       and DC sweeps of the switches.
+   * - O3
+     - The bias split: two op-amps on one IBIAS node carry 199.7 uA in each
+       tail instead of 400 uA, and settling fails at every corner.
+     - serious
+     - ``sha_bias`` gives each op-amp its own 20 uA.
+     - settling on ``sha_2ch``, met at every corner and vertex (13.10 ns
+       worst), and ``tests/test_sha_bias.py``.
+   * - O4
+     - The SM kick: SM moves OUT by 23 to 29 mV differential as it opens.
+     - serious
+     - The next stage samples OUT at the 50 % point of the rising CLK edge
+       that ends the hold slot; SM keeps 90 % of its conductance until at
+       least 1.31 ns later. The step bench reads there.
+     - settling_clock_read, worst 1.31 ns at ff, -40 C, 3.6 V against
+       0.5 ns.
+   * - W1
+     - The first step testbench moved its input 1 ns after each CLK edge,
+       before the real sampling instant (S1e cuts off 0.65 to 1.2 ns after
+       the edge). At tt, 125 C, 3.0 V every sample took part of the next
+       input, and the held output read 0.479 V instead of 0.5 V.
+     - bench fault
+     - The input moves 10 ns after each instant, when the channel's S1e
+       and S1 are off.
+     - The step testbench; the tone benches take a continuous input.
+   * - W2
+     - ngspice stops on ``Pclm is not positive`` for an nfet_g5v0d10v5 with
+       3 um fingers at L = 4 um (W = 6, nf = 2) at every corner. The
+       generators accept the size, so a legal cell can fail to simulate.
+     - risk
+     - sha_bias uses 4 um fingers. The pfet and other finger widths at
+       L = 4 um were tried (3 to 10 um) and pass.
+     - None yet; a sweep of the kit's bins for the sizes the generators
+       accept is open.
+   * - W3
+     - Without junction areas (N7) the schematic also leaves out the
+       junction capacitance of every switch and folding node, which the
+       sizing budget counts at 0.39 fF per um of switch width. The settling
+       figures on the schematic are therefore optimistic.
+     - risk
+     - None on the schematic; the extracted cell carries the junctions.
+     - settling on the extracted cell.
+   * - W4
+     - The fault input_pair_half_w is not caught by settling on the
+       schematic: 14.82 ns at ff, -40 C, 3.0 V against 15 ns, 3.3 ns slower
+       than without it, and up to 5.1 ns slower at ss, 125 C, 3.0 V.
+     - note
+     - The design keeps its margin; the fault stays listed.
+     - The fault entry input_pair_half_w; it runs once settling is judged
+       on the layout.

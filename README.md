@@ -397,7 +397,7 @@ integrate. Taken from the off current of a tgate_s1e with junctions of
 of the 244 uV limit (*Design review*, section Review of the clock generator and the two-channel cell, N7). The extracted cell will carry
 the junctions.
 
-`signoff run signoff/sha.toml` at commit 3d2a4ad met settling on the
+`signoff run signoff/sha.toml` at commit f693095 met settling on the
 schematic at every corner and vertex, worst 13.10 ns at ss, -40 C, 3.0 V.
 The fault input_pair_half_w (half the width on the INN half of both
 op-amps' input pairs) reads 14.82 ns at ff, -40 C, 3.0 V on the schematic,
