@@ -62,10 +62,16 @@ Findings of the design review
        close while its S1 and S1e are still on, which gives a gross THD
        error. The in-phase case is kept as clock_overlap_spur against the
        spur row.
-     - A unit case of ``benches/fft.py`` with duplicated samples (spur
-       -15.9 dBc, THD unchanged within 0.1 dB), which comes with the FFT post
-       script, and the runs of both faults with the SHA faults.
-     - open
+     - ``tests/test_fft.py`` (class RepeatedSamples) runs ``benches/fft.py``
+       on records whose odd samples repeat the even ones. The spur reads
+       -15.87 dBc in the 256-point record and -16.58 dBc in the 64-point
+       record, which is 20 log tan(pi M/N) to within 0.001 dB, and a pure
+       tone leaves the harmonic bins empty. THD is not unchanged within
+       0.1 dB as first expected. The repeat scales bin b by |cos(pi b/N)|,
+       so a third harmonic droops more than the fundamental and THD falls by
+       0.92 dB (0.78 dB at 64 points), although no harmonic is added. The
+       runs of both faults come with the SHA faults.
+     - post script case met, open for the fault runs
    * - R3
      - A tone run costs minutes, not 60 s
      - Stand-in decks with a 0.1 ns step limit took 19.4 s per simulated
