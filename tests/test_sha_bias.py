@@ -10,7 +10,7 @@ CORNERS = ("tt", "ss", "ff")
 DECK = """sha_bias copies at {corner}
 .lib {library} {corner}
 .include {bias}
-.include {ota_bias}
+.include {ota}
 vdd vdd 0 3.3
 vsupply supply 0 3.3
 iref supply ibias 20u
@@ -85,13 +85,14 @@ class Copies(unittest.TestCase):
     and folding currents scale with it, and so does most of the cell's current."""
 
     def test_every_corner_and_vertex(self):
-        for name in ("sha_bias", "ota_bias"):
+        # ota_bias comes with the op-amp's netlist
+        for name in ("sha_bias", "ota_fcgb"):
             if not (NETLISTS / f"{name}.spice").is_file():
                 self.fail(f"netlist missing: {name}.spice (make netlist)")
         for corner in CORNERS:
             with self.subTest(corner=corner):
                 output = run(DECK.format(corner=corner, library=kit_library(), bias=NETLISTS / "sha_bias.spice",
-                                         ota_bias=NETLISTS / "ota_bias.spice"))
+                                         ota=NETLISTS / "ota_fcgb.spice"))
                 (temp, supply, current), error = worst(copies(output))
                 self.assertLessEqual(abs(error), TOLERANCE,
                                      f"{corner}, {temp:g} C, {supply:g} V: {current * 1e6:.2f} uA")
