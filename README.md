@@ -403,6 +403,63 @@ The fault input_pair_half_w (half the width on the INN half of both
 op-amps' input pairs) reads 14.82 ns at ff, -40 C, 3.0 V on the schematic,
 so settling does not catch it, and it is listed in `signoff/pending`.
 
+## Tone testbenches
+
+`xschem/tb/tb_tone.sch` (the short form, 3 cycles in 64 samples,
+fin = 0.9375 MHz) and `xschem/tb/tb_tone256.sch` (13 cycles in 256 samples,
+fin = 1.015625 MHz) drive sha_2ch with a 1 Vpp differential sine through
+50 Ohm per side, with 1 pF on each output and the 20 MHz CLK. Both control
+nodes start from `.ic` values (1.2 V), and the lead-in is six clock periods,
+the start-up that the row settling_cm_start allows. Sample k is taken at the
+rising edge at 600 + 50 k ns and read at the 50 % point of the next rising
+edge, which ends its hold slot before SM opens. The deck writes OUT and the
+cell's supply current (the VDD port only; IBIAS has its own source) to
+`tone.dat`, and `benches/fft.py` interpolates OUT at the read instants and
+prints thd_db (harmonics 2 to 9 at their folded bins), spur_dbc (bin N/2 - M),
+sndr_db and idd_ma (the mean supply current over the record's slots). The
+parameter `start` (0 or 1) starts both control nodes at that share of vdd
+instead of 1.2 V.
+
+| Row | Figure | Limit | Worst on the schematic |
+|---|---|---|---|
+| thd | tone.thd_db, every corner | at most -70 dB | -93.41 dB at ss |
+| spur | tone.spur_dbc, every corner | at most -60 dBc | -100.85 dBc at tt |
+| spur_mc | tone.spur_dbc, 40 mismatch samples at tt | at most -60 dBc | -75.60 dBc |
+| thd_256 | tone256.thd_db at tt | at most -70 dB | -100.39 dB |
+| spur_256 | tone256.spur_dbc at tt | at most -60 dBc | -100.70 dBc |
+| current | tone.idd_ma, every corner | at most 3 mA | 2.713 mA at ff |
+| thd_cold | tone.thd_db at 3.0 V, -40 C, ss and tt | at most -70 dB | -83.53 dB at ss |
+| thd_start | tone.thd_db from 0 V and vdd, every corner | at most -70 dB | -93.41 dB at ss |
+
+The figures are from `signoff run signoff/sha.toml` at commit 01a051d. The
+start-up case reads within 0.02 dB of the nominal start at every corner, so
+the control nodes settle within the lead-in from either rail.
+
+S1's lag during tracking gives a third harmonic of about 2 pi fin Cs dR / 4,
+where dR is the swing of the even part of its on-resistance over the input
+range, because the even part is not cancelled differentially. At ss, 3.0 V,
+-40 C, tgate_l reads 61 to 172 Ohm over VCM -+ 0.25 V (a DC run of the
+schematic with 1 mV across), almost monotonic, so the even part moves only
+from 107.5 to 119.4 Ohm. With Cs = 1.944 pF that is 11.9 Ohm and an HD3 near
+-91 dB, against -69.7 dB had the 114 Ohm swing been even. The cold thd row
+reads -83.5 dB at ss, so S1 keeps its size.
+
+| Fault | Row | Hand figure | On the schematic | Caught |
+|---|---|---|---|---|
+| clock_overlap | thd | gross | -21.1 dB at tt (-22.5 at ff, -22.8 at ss) | yes |
+| clock_overlap_spur | spur | -16.58 dBc, 20 log tan(pi 3/64) | -16.08 dBc at ff (-16.18 at tt, -16.22 at ss) | yes |
+| chb_cap_minus_unit | spur | about -71 dBc | -72.47 dBc at ss (-75.64 at tt, -79.64 at ff) | no, listed |
+
+The fault figures are from the same run. clock_overlap_spur also takes THD
+to -59.8 dB at tt, because each channel's SM then closes onto the other's
+held output.
+
+Near -100 dB the figures carry ngspice's integration error. On the ff deck
+of the short form, reltol 1e-3 (the default, used by every bench) reads
+-99.60 dB, 5e-4 reads -110.96 dB and 2.5e-4 reads -110.63 dB, while 2e-3
+reads -79.12 dB. The error adds to the distortion, so the rows are judged on
+figures that are no better than the circuit.
+
 ## Run time
 
 The times are those of one ngspice thread on this machine, with the deck
@@ -415,18 +472,22 @@ reading the kit's models.
 | 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 5 ns step limit | 11.9 s (8.7 s transient) | none |
 | 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 1 ns step limit | 14.5 s (11.7 s transient) | none |
 | clock | 200 ns of clkgen_nol with its loads, tt | 13.7 to 15.8 s | none |
+| tone | 3.8 us, ff | 55.6 s (51.8 s transient) | 60 s |
+| tone256 | 13.45 us, tt | 208.5 s of CPU (5.0 min wall on a loaded machine) | 240 s |
 
 The step bench is 1.8 s over its budget. Two changes have been made to get
 there: a 5 ns step limit with forced time points every 0.5 ns over the
 judged slot only (19.3 s before, 26.7 s with 1 ns steps throughout), and
 sources written by the control block, which saves the reset that a
-parameter change needs (2.5 s). What remains is the lead-in of five slots,
-which the control nodes' start needs, and the kit's model parsing. The
-next step is to judge the first hold after the control nodes settle, once
-the layout gives the corners' own start values. A tone run (3.8 us with a
-six-period lead-in) is expected at about 36 s against its 60 s budget, and
-a tone256 run (13.9 us) at about 125 s against 240 s, from the 5 ns figure
-above; both are timed with the tone benches.
+parameter change needs (2.5 s). What remains is the lead-in of five slots
+before the judged holds and the kit's model parsing. The lead-in can
+shrink once each corner's settled control voltage is known and set by
+`.ic`, which is left for the layout, when those voltages change anyway.
+
+The tone benches keep their budgets, although a clocked microsecond with a
+moving input costs more than the step bench's microsecond with a still one
+(8106 time points in the 3.8 us tone record, most of them at the clock
+edges).
 
 ## Commands
 
