@@ -69,9 +69,12 @@ Findings of the design review
        tone leaves the harmonic bins empty. THD is not unchanged within
        0.1 dB as first expected. The repeat scales bin b by |cos(pi b/N)|,
        so a third harmonic droops more than the fundamental and THD falls by
-       0.92 dB (0.78 dB at 64 points), although no harmonic is added. The
-       runs of both faults come with the SHA faults.
-     - post script case met, open for the fault runs
+       0.92 dB (0.78 dB at 64 points), although no harmonic is added. On
+       the schematic clock_overlap reads thd -21.1 dB at tt (-22.5 dB at ff,
+       -22.8 dB at ss) and clock_overlap_spur reads spur -16.08 dBc at ff
+       (-16.18 dBc at tt, -16.22 dBc at ss), so both are caught.
+     - post script case met, both faults caught on the schematic, open for
+       the layout halves
    * - R3
      - A tone run costs minutes, not 60 s
      - Stand-in decks with a 0.1 ns step limit took 19.4 s per simulated
@@ -90,8 +93,11 @@ Findings of the design review
        the schematic (README, section Run time): 1 us of the clocked cell
        costs 8.7 s of transient at a 5 ns step limit, so a tone run is
        expected near 36 s and a tone256 run near 125 s. The step run takes
-       16.8 s against 15 s.
-     - step 1.8 s over, tone benches to be timed
+       16.8 s against 15 s. A tone run took 55.6 s (budget 60 s) and a
+       tone256 run 208.5 s of CPU (budget 240 s), and ``signoff run
+       signoff/sha.toml`` took 18.9 min on 8 cores with other work running
+       (87 min of CPU).
+     - step 1.8 s over its budget, tone benches within theirs
    * - R4
      - Settling budget counted slew and load wrongly
      - Each side of a fully differential folded cascode slews with
@@ -133,9 +139,13 @@ Findings of the design review
        calculation from the kit's model card and must agree within 20 %.
        The sizing report gives 1.48 pF of switch gates in both channels and
        0.106 mA of clock current at ff, 3.6 V (drivers estimated as much
-       again), and 2.51 mA for the cell. The tone bench's idd_ma at ff and
-       its THD at ss come with the SHA and are not run yet.
-     - switch met, open for idd_ma and THD
+       again), and 2.51 mA for the cell. On the schematic of sha_2ch the
+       tone bench reads idd_ma 2.713 mA at ff (current_clock 0.158 mA at ff,
+       125 C, 3.6 V) and thd -93.41 dB at ss. The statement that even orders
+       cancel differentially was wrong for S1's lag (C2 of the clocking
+       review): see the cold tracking case in the section on the tone
+       benches below.
+     - switch, current and THD met on the schematic, open for the layout
    * - R6
      - No release can be cut while a fault miss is listed
      - ``signoff run --release`` allows nothing open, and a fault has no
@@ -148,8 +158,12 @@ Findings of the design review
        miss stays listed with its calculation, a simulated figure and three
        recorded attempts, and is reported to the requester.
      - The fault run of chb_cap_minus_unit with the SHA faults, and
-       ``signoff run --release`` on the first release candidate.
-     - open
+       ``signoff run --release`` on the first release candidate. On the
+       schematic the fault reads -72.47 dBc at ss, -75.64 dBc at tt and
+       -79.64 dBc at ff against the -71 dBc hand figure, so spur does not
+       catch it, and it is listed in ``signoff/pending``. One attempt is
+       recorded (this run).
+     - fault listed as expected, release blocked
    * - R7
      - The model row hides a 150 ps timing limit
      - At 1.0156 MHz and 0.5 V peak, 1 LSB is 153 ps of sampling time. The
