@@ -403,6 +403,70 @@ The fault input_pair_half_w (half the width on the INN half of both
 op-amps' input pairs) reads 14.82 ns at ff, -40 C, 3.0 V on the schematic,
 so settling does not catch it, and it is listed in `signoff/pending`.
 
+## Noise
+
+The snr row is measured in two steps on the schematic. The testbench
+`xschem/tb/tb_noise_ac.sch` is the configuration of tb_loop with the 50 Ohm
+source of the tone benches, and its control block runs `.noise` from 1 kHz
+to 100 GHz, far above the loop and the switch poles, four times: the hold
+configuration (S2 and SM on, 1 pF load, output OUTP - OUTN) and the sampling
+configuration (S1e holds the op-amp in unity gain, S1 on), each with the
+closed switches as the kit models them and again with each closed switch
+turned off and bridged by a resistor of its on-resistance, taken from the
+operating point. In the sampling configuration the output is the charge on
+Cs as the hold output it becomes, the bottom plates less the top plates over
+beta, with beta measured in hold. `benches/noise_ac.py` sorts the integrated
+contributions of the resistor runs into the terms below and keeps flicker
+noise apart, because the top-plate storage removes most of it.
+
+The kit gives a fully-on nfet_g5v0d10v5 too little thermal noise, about
+three quarters of 4kT/Ron at these biases, and at ff, -40 C, 3.6 V the
+nfets of the CMFB switches read negative. ngspice then prints such a
+contribution as nan but adds it into the total. With the kit's switches the
+thermal total at ss, 125 C is 2.99e-8 V^2 (66.22 dB), which would pass, so
+the trap hides 3.4e-9 V^2 (0.47 dB) and the result is taken from the
+resistor runs.
+
+| Term (V^2, differential) | Sizing, 27 C | tt, 3.3 V, 27 C | Sizing, 125 C | ss, 3.0 V, 125 C |
+|---|---|---|---|---|
+| switches while sampling (2kT/Cs in the sizing; source, S1, S1e) | 4.26e-09 | 1.86e-09 | 5.66e-09 | 2.09e-09 |
+| OTA, sampled on the top plate | 8.35e-09 | 7.26e-09 | 1.17e-08 | 8.75e-09 |
+| OTA, hold phase | 9.10e-09 | 9.20e-09 | 1.28e-08 | 1.28e-08 |
+| S2 and SM in hold (not in the sizing) | | 6.03e-09 | | 9.40e-09 |
+| CMFB, both phases | | 0.21e-09 | | 0.29e-09 |
+| thermal total | 2.17e-08 | 2.46e-08 | 3.01e-08 | 3.33e-08 |
+| SNR from the thermal total (dB) | 67.60 | 67.07 | 66.18 | 65.75 |
+| flicker from 1 kHz, not counted | | 4.40e-09 | | 4.92e-09 |
+
+The switches give less than 2kT/Cs while sampling, because the op-amp's
+output resistance is part of the tracking network and its noise is counted
+with the op-amp. The term that the sizing report leaves out is the thermal
+noise of S2 and SM in hold, which reaches OUT through the loop and the load.
+At ff, -40 C, 3.6 V the thermal total is 1.92e-08 V^2 (68.15 dB).
+
+The testbench `xschem/tb/tb_noise.sch` is the tone testbench with 25 cycles
+in 512 samples (0.9766 MHz) and a trrandom source in series with the
+differential input. It holds a Gaussian value for 50 ns from 37.5 ns before
+each sampling instant, clear of the clock edges, so every sample takes one
+independent value whose variance is the corner's thermal total from
+tb_noise_ac (white to 10 MHz, 2 x variance x 50 ns in V^2/Hz). trrandom
+repeats with signoff's fixed seed, whereas trnoise does not. The deck picks
+the variance by its supply (3.6 V ff, 3.0 V ss, 3.3 V tt), so tb_noise_ac
+must be rerun and the three values copied whenever the cell changes.
+`benches/noise.py` prints snr_db, the tone over every bin but DC, the
+fundamental and harmonics 2 to 9, scaled to the whole band, and noise_uv.
+With 512 samples the estimate has a spread of 0.28 dB rms over seeds.
+
+| Corner | Variance (V^2) | snr_db | noise_uv |
+|---|---|---|---|
+SNR_ROWS
+The schematic misses the 66 dB stretch row at 125 C. SEED_TEXT
+
+The figures come from `signoff sim signoff/sha.toml noise_ac --schematic
+--samples 0` and `signoff sim signoff/sha.toml noise --schematic --corner C
+--samples 0` at commit COMMIT. One noise run at ss took 351 s with one
+ngspice thread.
+
 ## Run time
 
 The times are those of one ngspice thread on this machine, with the deck
@@ -415,6 +479,7 @@ reading the kit's models.
 | 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 5 ns step limit | 11.9 s (8.7 s transient) | none |
 | 1 us of sha_2ch, clocked | tt, -40 C, 3.0 V, 1 ns step limit | 14.5 s (11.7 s transient) | none |
 | clock | 200 ns of clkgen_nol with its loads, tt | 13.7 to 15.8 s | none |
+| noise | 26.2 us of sha_2ch with 512 samples, ss, 125 C, 3.0 V | 351 s | none |
 
 The step bench is 1.8 s over its budget. Two changes have been made to get
 there: a 5 ns step limit with forced time points every 0.5 ns over the
