@@ -459,12 +459,25 @@ With 512 samples the estimate has a spread of 0.28 dB rms over seeds.
 
 | Corner | Variance (V^2) | snr_db | noise_uv |
 |---|---|---|---|
-SNR_ROWS
-The schematic misses the 66 dB stretch row at 125 C. SEED_TEXT
+| tt, 3.3 V, 27 C | 2.456e-08 | 67.25 | 153.4 |
+| ss, 3.0 V, 125 C | 3.330e-08 | 65.87 | 180.0 |
+| ff, 3.6 V, -40 C | 1.915e-08 | not measured | |
+
+The schematic misses the 66 dB stretch row at 125 C by 0.13 dB in the
+record and by 0.25 dB in the thermal total, so Cs or the hold switches must
+change before any array is laid out. The sampled terms (1.08e-08 V^2 at
+125 C) scale with 1/Cs, so Cs alone needs about 19 units, whereas S2 and SM
+add 9.4e-09 V^2. At ss the seeds 1, 2 and 3 read 65.87, 65.41 and 65.93 dB
+(mean 65.74 dB, which is the figure that the variance gives), and seed 1
+run again outside signoff read 65.8653 dB, exactly as before. These seed
+runs were made before the steps were rounded, which left the tt and ss
+figures unchanged. At ff, -40 C, 3.6 V the transient stops with a timestep
+too small at 575 ns, with bare steps and with rounded ones, while the same
+deck with the noise source at 0 V runs, so the ff figure is missing.
 
 The figures come from `signoff sim signoff/sha.toml noise_ac --schematic
 --samples 0` and `signoff sim signoff/sha.toml noise --schematic --corner C
---samples 0` at commit COMMIT. One noise run at ss took 351 s with one
+--samples 0` at commit 2edd700. One noise run at ss took 351 s with one
 ngspice thread.
 
 ## Run time
