@@ -126,6 +126,12 @@ class Distortion(Folder):
                 self.assertAlmostEqual(figures["sndr_db"], 75, delta=0.01)
                 self.assertLess(figures["spur_dbc"], EMPTY)
 
+    def test_harmonic_that_folds(self):
+        # 11 cycles in 64 samples: the third harmonic at bin 33 folds to bin 31
+        self.assertEqual(bins(64, 11)[0][3], 31)
+        figures = self.measure(tone(64, 11, {3: -75}), 11)
+        self.assertAlmostEqual(figures["thd_db"], -75, delta=0.01)
+
     def test_harmonics_add_in_power_and_the_tenth_is_noise(self):
         # -76 dBc at the second and ninth make -72.99 dB, and -60 dBc at the tenth counts in sndr only
         for samples, cycles in FORMS:
