@@ -831,3 +831,153 @@ netlists or with mismatch.
      - The design keeps its margin; the fault stays listed.
      - The fault entry input_pair_half_w; it runs once settling is judged
        on the layout.
+
+Review of the tone benches, the noise bench and the interleaving faults
+-----------------------------------------------------------------------
+
+The tone and tone256 testbenches, ``benches/fft.py``, the noise bench and
+the faults clock_overlap, clock_overlap_spur and chb_cap_minus_unit were
+built in one step. A reviewer who was given only the issue that asked for
+them and *drogue-cells architecture* hunted faults by hand, with numpy and
+with small ngspice runs on the kit models (stand-in decks, kit switches),
+without the project's cells. Its findings are T1 to T10. The rows after
+them close finding R5 with the cold tracking case (C2 of the clocking
+review) and add what was found while building (X1 to X3). Figures come from
+``signoff run signoff/sha.toml`` at commit 01a051d, from ``signoff sim`` on
+the schematic, or from one-thread ngspice runs of copies of those decks.
+Nothing was run on extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - T1
+     - The kit's fully-on nfet_g5v0d10v5 gives 0.06 to 0.77 of 4kT/Ron in
+       ``.noise``, negative above about 2.5 V of gate drive, and 2kT/Cs is
+       about a fifth of the noise total, so the error can hide the whole
+       0.2 dB margin of the snr row.
+     - serious
+     - ``tb_noise_ac`` runs each configuration again with every closed
+       switch turned off and bridged by a resistor of its on-resistance
+       from the operating point, and the terms are taken from those runs.
+       With the kit's switches the total at ss, 125 C reads 66.22 dB, with
+       the resistors 65.75 dB.
+     - The noise_ac bench and ``tests/test_noise.py``.
+   * - T2
+     - A trnoise record on a fine grid aborts or stalls at clock edges and
+       costs about 28 times a clean transient.
+     - serious
+     - The noise bench uses trrandom, which repeats with the seed, and
+       holds one value for 50 ns from 37.5 ns before each sampling instant,
+       clear of the clock edges. One run at ss takes 351 s. At ff, -40 C,
+       3.6 V it still stops with a timestep too small at 575 ns, so snr has
+       no ff figure.
+     - The noise bench; the ff abort is open.
+   * - T3
+     - An SNR from a short record is biased by the excluded bins (+1.65 dB
+       at 64 points) and spreads by seed (0.40 dB rms at 256 points).
+     - serious
+     - ``benches/noise.py`` scales the noise for the excluded bins, and the
+       record holds 512 samples (0.28 dB rms). The deterministic thermal
+       total from ``.noise`` is stated beside it and shows the same miss.
+     - ``tests/test_noise.py`` (200 synthetic seeds).
+   * - T4
+     - A 0.4 us lead-in from a wrong control voltage leaves a drift that
+       alone gives THD near -64 dB, and one ``.ic`` value is far off at the
+       other corners.
+     - serious
+     - The lead-in is six periods (0.6 us), as the row settling_cm_start
+       allows, and channel B's summing nodes are set by ``.ic`` as well.
+       Started at 0 V or vdd the record reads within 0.02 dB of the
+       nominal start at every corner, so no corner needs its own value.
+     - thd_start at every corner.
+   * - T5
+     - A plain mean of ngspice's uneven time points, or a mean at the read
+       instants, misreads the supply current.
+     - minor
+     - ``benches/fft.py`` integrates the current over the record's own time
+       points across whole slots.
+     - ``tests/test_fft.py`` (uneven points, span ends between them).
+   * - T6
+     - The plan's figures for the repeated-sample record and for THD under
+       a repeat are off, and folding is untested.
+     - minor
+     - The tests hold -16.58 dBc (64 points) and -15.87 dBc (256 points),
+       the THD droop of a repeat, the alternating gain as the difference of
+       the channel gains, and a folded harmonic (11 cycles in 64 samples,
+       the third harmonic in bin 31).
+     - ``tests/test_fft.py``.
+   * - T7
+     - Neither Ron's maximum nor its max/min ratio ranks the tracking
+       distortion; the even part of Ron(v) does.
+     - minor
+     - The estimate below uses the even part, and the cold rows judge the
+       cell. The reviewer's sweep of 45 process, supply and temperature
+       cases found ss, 3.0 V, -40 C the worst and fs, 3.0 V, -40 C next.
+     - thd_cold; sf and fs at -40 C belong to the crossings.
+   * - T8
+     - Under ``.lib ... tt`` every mismatch sample of two identical devices
+       is the same.
+     - minor
+     - None needed here: signoff's samples differ (spur_mc ranges from
+       -75.60 to -111.74 dBc over the 40 samples at tt).
+     - spur_mc.
+   * - T9
+     - clock_overlap is gross and says nothing about a gap that collapses
+       at ff; an offset mismatch lands at fs/2, which no row judges.
+     - minor
+     - chb_cap_minus_unit removes one unit on both sides of channel B, as
+       the reviewer's corrected figure (-71.5 dBc for 15 units) assumes. A
+       fault with the delay chains removed (clock_gap_zero) and a figure at
+       fs/2 are not in the specification and are not built.
+     - The fault runs; the two proposals stay open.
+   * - T10
+     - The run-time table left out the extra tone runs and the noise bench.
+     - minor
+     - The README's run-time table holds every bench, and the CI wall time
+       is quoted with its CPU time.
+     - CI wall time.
+   * - C2
+     - Finding R5 took the tracking lag's distortion as cancelled
+       differentially. The even part of S1's on-resistance is not, and
+       gives HD3 of about 2 pi fin Cs dR / 4. With tgate_l's whole swing
+       (114 Ohm at ss, 3.0 V, -40 C) taken as even, that is -69.7 dB.
+     - serious
+     - A DC run of tgate_l at ss, 3.0 V, -40 C reads 61 to 172 Ohm over
+       VCM -+ 0.25 V, almost monotonic, so its even part moves by 11.9 Ohm,
+       an HD3 near -91 dB. The cold row reads -83.53 dB at ss and
+       -89.18 dB at tt, so S1 keeps its size.
+     - thd_cold at ss and tt, 3.0 V, -40 C.
+   * - X1
+     - Near -100 dB the tone figures carry ngspice's integration error: on
+       the ff deck reltol 1e-3 reads -99.60 dB, 5e-4 reads -110.96 dB and
+       2e-3 reads -79.12 dB.
+     - note
+     - None; the error adds to the distortion, and every row keeps more
+       than 10 dB.
+     - The README's tone section states the figures.
+   * - X2
+     - snr misses 66 dB at ss, 125 C on the schematic: 65.87 dB in the
+       record and 65.75 dB from the thermal total. The sizing report has no
+       term for S2 and SM in hold, which give 9.4e-9 V^2 of the 3.33e-8 V^2
+       total.
+     - stretch row unmet
+     - Before the arrays are laid out, either Cs grows to about 19 units
+       or S2 and SM are widened, and the sizing report gains the hold
+       switches' term. Not done in this step.
+     - snr, listed in ``signoff/pending``.
+   * - X3
+     - ``signoff run signoff/sha.toml`` now costs about 87 min of CPU
+       (51 tone runs, tone256, the fault runs), before the noise bench's
+       18 min, so CI on a machine with only 2 cores would exceed 60
+       minutes.
+     - risk
+     - None yet; on this machine with 8 cores CI ends well inside the
+       limit. Cheaper tone runs (fewer time points at the clock edges) are
+       the next step.
+     - CI wall time.
