@@ -91,12 +91,13 @@ Findings of the design review
      - The bench times that ``make test`` prints, starting with the first
        SHA bench, and the CI wall time. The first SHA benches were timed on
        the schematic (README, section Run time): 1 us of the clocked cell
-       costs 8.7 s of transient at a 5 ns step limit, so a tone run is
-       expected near 36 s and a tone256 run near 125 s. The step run takes
-       16.8 s against 15 s. A tone run took 55.6 s (budget 60 s) and a
+       costs 8.7 s of transient at a 5 ns step limit with a still input.
+       The step run takes 16.8 s against 15 s. A tone run took 55.6 s
+       (budget 60 s) and a
        tone256 run 208.5 s of CPU (budget 240 s), and ``signoff run
        signoff/sha.toml`` took 18.9 min on 8 cores with other work running
-       (87 min of CPU).
+       (87 min of CPU), and CI on a fresh clone at commit aba6a66 took
+       1071 s (93 min of CPU).
      - step 1.8 s over its budget, tone benches within theirs
    * - R4
      - Settling budget counted slew and load wrongly
@@ -972,12 +973,11 @@ Nothing was run on extracted netlists.
        switches' term. Not done in this step.
      - snr, listed in ``signoff/pending``.
    * - X3
-     - ``signoff run signoff/sha.toml`` now costs about 87 min of CPU
-       (51 tone runs, tone256, the fault runs), before the noise bench's
-       18 min, so CI on a machine with only 2 cores would exceed 60
-       minutes.
+     - CI on a fresh clone at commit aba6a66 took 1071 s on this machine's
+       8 cores and 93 min of CPU (51 tone runs, tone256, the noise bench and
+       the fault runs among them). A machine with only 2 cores would need
+       about 47 min for that CPU alone, close to the 60-minute limit.
      - risk
-     - None yet; on this machine with 8 cores CI ends well inside the
-       limit. Cheaper tone runs (fewer time points at the clock edges) are
-       the next step.
+     - None yet. Cheaper tone runs (fewer time points at the clock edges)
+       are the next step.
      - CI wall time.

@@ -565,7 +565,9 @@ shrink once each corner's settled control voltage is known and set by
 The tone benches keep their budgets, although a clocked microsecond with a
 moving input costs more than the step bench's microsecond with a still one
 (8106 time points in the 3.8 us tone record, most of them at the clock
-edges).
+edges). CI on a fresh clone at commit aba6a66 took 1071 s on this
+machine's 8 cores and 93 min of CPU, which a 2-core machine would need
+about 47 min for.
 
 ## Commands
 
