@@ -88,8 +88,8 @@ Findings of the design review
        only, and a written budget per bench run measured on the schematic
        before layout. Dropping the 0.1 ns limit alone saves little (62 s
        against 64 s per 200 ns), because switching edges set the step.
-     - The bench times that ``make test`` prints, starting with the first
-       SHA bench, and the CI wall time. The first SHA benches were timed on
+     - The bench times in the README's run-time table (``make test``
+       prints only the clock bench's), and the CI wall time. The first SHA benches were timed on
        the schematic (README, section Run time): 1 us of the clocked cell
        costs 8.7 s of transient at a 5 ns step limit with a still input.
        The step run takes 16.8 s against 15 s. A tone run took 55.6 s
