@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from settle import RecordError, printed
+
 HARMONICS = range(2, 10)
 FLOOR_DB = 300.0
 KEYS = ("read_first", "read_period", "samples", "cycles")
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_columns(path, columns):
@@ -51,18 +49,7 @@ def read_columns(path, columns):
 
 def printed_once(log, name):
     """The value printed once in the run's log as 'name = number'."""
-    values = []
-    for line in log.splitlines():
-        words = line.split("=")
-        if len(words) != 2 or words[0].strip() != name:
-            continue
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise RecordError(f"garbled {name} line: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{name} is not finite: {line.strip()!r}")
-        values.append(value)
+    values = printed(log, name)
     if len(values) != 1:
         raise RecordError(f"run.log holds {len(values)} {name} lines, not one")
     return values[0]
@@ -139,7 +126,8 @@ def mean(times, values, start, end):
     return float(np.sum(np.diff(span) * (level[1:] + level[:-1]) / 2) / (end - start))
 
 
-def measure(folder):
+def record(folder):
+    """read_first, read_period, samples and cycles from the run's log, checked."""
     log_path = folder / "run.log"
     if not log_path.is_file():
         raise RecordError(f"no run.log in {folder}")
@@ -150,7 +138,11 @@ def measure(folder):
     if period <= 0:
         raise RecordError(f"read_period = {period:g} is not positive")
     bins(samples, cycles)
+    return first, period, samples, cycles
 
+
+def measure(folder):
+    first, period, samples, cycles = record(folder)
     times, out, idd = read_columns(folder / "tone.dat", ("out", "idd"))
     start = first - period
     last = first + (samples - 1) * period

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fft import KEYS, RecordError, bins, decibels, printed_once, read_columns, whole
+from fft import RecordError, bins, decibels, read_columns, record
 
 
 def snr(values, cycles):
@@ -30,17 +30,7 @@ def snr(values, cycles):
 
 
 def measure(folder):
-    log_path = folder / "run.log"
-    if not log_path.is_file():
-        raise RecordError(f"no run.log in {folder}")
-    log = log_path.read_text()
-    first, period, samples, cycles = (printed_once(log, key) for key in KEYS)
-    samples = whole("samples", samples)
-    cycles = whole("cycles", cycles)
-    if period <= 0:
-        raise RecordError(f"read_period = {period:g} is not positive")
-    bins(samples, cycles)
-
+    first, period, samples, cycles = record(folder)
     times, out = read_columns(folder / "tone.dat", ("out",))
     last = first + (samples - 1) * period
     slack = 1e-6 * period
