@@ -28,7 +28,7 @@ NETLISTS = $(PRIMITIVES:%=build/netlist/%.spice) $(SHA_CELLS:%=build/netlist/%.s
 
 .PHONY: all netlist layout signoff doc test unit ring-lvs ota-schematics clock-schematics sha-schematics clean
 .PHONY: check-rings check-rings-all
-.PHONY: sizing print-configs print-rings
+.PHONY: sizing print-configs print-rings estimate
 
 all: netlist layout signoff
 
@@ -68,6 +68,29 @@ signoff: netlist layout
 # run it on a clean tree after make signoff
 doc:
 	python3 benches/ron_table.py build/signoff/primitives/spec/ron doc/tgate_ron.md
+
+# every primitive of the op-amp, CMFB, switches and Cs arrays drawn and extracted at the schematic's sizes,
+# with a wiring allowance, and the op-amp's benches run on those netlists beside the schematic
+ESTIMATE_BENCHES = loop loop_sample boost_loop hold_step cm_start step
+
+# the tone bench only for current and the nominal thd and spur rows, without mismatch samples
+estimate: netlist
+	python3 sizing/estimate.py
+	@mkdir -p build/logs
+	@for side in schematic estimate; do \
+	    option=; [ $$side = estimate ] && option="-D netlists=build/estimate/netlist"; \
+	    echo "estimate: benches on the $$side"; \
+	    signoff sim signoff/sha.toml $(ESTIMATE_BENCHES) --schematic $$option --out build/estimate/$$side \
+	        >build/logs/estimate-$$side.out 2>&1; \
+	    test -s build/estimate/$$side/spec/values.csv || { tail -n 20 build/logs/estimate-$$side.out; exit 1; }; \
+	    signoff sim signoff/sha.toml tone --schematic --samples 0 $$option --out build/estimate/$$side-tone \
+	        >build/logs/estimate-$$side-tone.out 2>&1; \
+	    test -s build/estimate/$$side-tone/spec/values.csv || { tail -n 20 build/logs/estimate-$$side-tone.out; exit 1; }; \
+	done
+	python3 sizing/estimate_table.py --benches $(ESTIMATE_BENCHES) tone --unsampled tone \
+	    --schematic build/estimate/schematic/spec/values.csv build/estimate/schematic-tone/spec/values.csv \
+	    --estimate build/estimate/estimate/spec/values.csv build/estimate/estimate-tone/spec/values.csv \
+	    --title "make estimate at commit $$(git describe --always --dirty)" | tee build/estimate/table.md
 
 # reruns the ngspice sweeps, while make test reads the committed tables
 sizing:
