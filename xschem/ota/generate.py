@@ -35,7 +35,14 @@ cell('ota_bias', inout('VDD', 'VSS') + inputs('IBIAS') + outputs('VBP', 'VCN', '
     nmos('x11', bias['reference'], 'VREF', 'VREF', 'VSS'),
 ])
 
-def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
+def drains(brought_out):
+    def drain(half, net):
+        return f'DRAIN{half}' if brought_out else net
+    return drain
+
+
+def boost_n(size, sense_p='OUTP', sense_n='OUTN', brought_out=False):
+    drain = drains(brought_out)
     return [
         pmos('x1', size['tail'], 'T', 'VBP', 'VDD'),
         pair('x2', 'diffpair_p.sym', size['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VDD'),
@@ -47,13 +54,17 @@ def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
         pmos('x8', size['load'], 'OUTP', 'VL', 'VDD'),
 
         # common-mode sense: each sensed output has a pair into either output, so the difference cancels
-        pair('x9', 'diffpair_n.sym', size['common_mode_pair'], 'OUTP', 'VDD', sense_p, 'VCN', 'TC1', 'VSS'),
-        pair('x10', 'diffpair_n.sym', size['common_mode_pair'], 'OUTN', 'VDD', sense_n, 'VCN', 'TC2', 'VSS'),
+        pair('x9', 'diffpair_n.sym', size['common_mode_pair'], drain('9A', 'OUTP'), drain('9B', 'VDD'),
+             sense_p, 'VCN', 'TC1', 'VSS'),
+        pair('x10', 'diffpair_n.sym', size['common_mode_pair'], drain('10A', 'OUTN'), drain('10B', 'VDD'),
+             sense_n, 'VCN', 'TC2', 'VSS'),
         nmos('x11', size['common_mode_tail'], 'TC1', 'VBN', 'VSS'),
         nmos('x12', size['common_mode_tail'], 'TC2', 'VBN', 'VSS'),
         pmos('x13', size['diode'], 'VL', 'VL', 'VDD'),
-        pair('x14', 'diffpair_n.sym', size['common_mode_pair'], 'OUTN', 'VDD', sense_p, 'VCN', 'TC1', 'VSS'),
-        pair('x15', 'diffpair_n.sym', size['common_mode_pair'], 'OUTP', 'VDD', sense_n, 'VCN', 'TC2', 'VSS'),
+        pair('x14', 'diffpair_n.sym', size['common_mode_pair'], drain('14A', 'OUTN'), drain('14B', 'VDD'),
+             sense_p, 'VCN', 'TC1', 'VSS'),
+        pair('x15', 'diffpair_n.sym', size['common_mode_pair'], drain('15A', 'OUTP'), drain('15B', 'VDD'),
+             sense_n, 'VCN', 'TC2', 'VSS'),
 
         # fixed current for the load diode, drawn as two sink fingers so that it tracks the folding current
         nmos('x16', size['reference'], 'RL', 'VBN', 'VSS'),
@@ -61,7 +72,8 @@ def boost_n(size, sense_p='OUTP', sense_n='OUTN'):
     ]
 
 
-def boost_p(size, sense_p='OUTP', sense_n='OUTN'):
+def boost_p(size, sense_p='OUTP', sense_n='OUTN', brought_out=False):
+    drain = drains(brought_out)
     return [
         nmos('x1', size['tail'], 'T', 'VBN', 'VSS'),
         pair('x2', 'diffpair_n.sym', size['input_pair'], 'FA', 'FB', 'INP', 'INN', 'T', 'VSS'),
@@ -73,13 +85,17 @@ def boost_p(size, sense_p='OUTP', sense_n='OUTN'):
         nmos('x8', size['load'], 'OUTP', 'VL', 'VSS'),
 
         # common-mode sense: each sensed output has a pair into either output, so the difference cancels
-        pair('x9', 'diffpair_p.sym', size['common_mode_pair'], 'OUTP', 'VSS', sense_p, 'VCP', 'TC1', 'VDD'),
-        pair('x10', 'diffpair_p.sym', size['common_mode_pair'], 'OUTN', 'VSS', sense_n, 'VCP', 'TC2', 'VDD'),
+        pair('x9', 'diffpair_p.sym', size['common_mode_pair'], drain('9A', 'OUTP'), drain('9B', 'VSS'),
+             sense_p, 'VCP', 'TC1', 'VDD'),
+        pair('x10', 'diffpair_p.sym', size['common_mode_pair'], drain('10A', 'OUTN'), drain('10B', 'VSS'),
+             sense_n, 'VCP', 'TC2', 'VDD'),
         pmos('x11', size['common_mode_tail'], 'TC1', 'VBP', 'VDD'),
         pmos('x12', size['common_mode_tail'], 'TC2', 'VBP', 'VDD'),
         nmos('x13', size['diode'], 'VL', 'VL', 'VSS'),
-        pair('x14', 'diffpair_p.sym', size['common_mode_pair'], 'OUTN', 'VSS', sense_p, 'VCP', 'TC1', 'VDD'),
-        pair('x15', 'diffpair_p.sym', size['common_mode_pair'], 'OUTP', 'VSS', sense_n, 'VCP', 'TC2', 'VDD'),
+        pair('x14', 'diffpair_p.sym', size['common_mode_pair'], drain('14A', 'OUTN'), drain('14B', 'VSS'),
+             sense_p, 'VCP', 'TC1', 'VDD'),
+        pair('x15', 'diffpair_p.sym', size['common_mode_pair'], drain('15A', 'OUTP'), drain('15B', 'VSS'),
+             sense_n, 'VCP', 'TC2', 'VDD'),
 
         # fixed current for the load diode
         pmos('x16', size['reference'], 'RL', 'VBP', 'VDD'),
@@ -118,19 +134,25 @@ cell('ota_fcgb', ota_ports, ota_fcgb(block('xbn', 'boost_n.sym', **booster_n, OU
                                      block('xbp', 'boost_p.sym', **booster_p, OUTP='GCPP', OUTN='GCPN')))
 
 # testbench only: each booster loop opened between its outputs and the cascode gates, and between its outputs
-# and its sense-pair gates
-cell('tb/boost_n_open', booster_ports + inputs('VCN') + outputs('OUTP', 'OUTN') + inputs('SENSEP', 'SENSEN'),
-     boost_n(own['boost_n'], 'SENSEP', 'SENSEN'))
-cell('tb/boost_p_open', booster_ports + inputs('VCP') + outputs('OUTP', 'OUTN') + inputs('SENSEP', 'SENSEN'),
-     boost_p(own['boost_p'], 'SENSEP', 'SENSEN'))
+# and its sense-pair gates; the sense-pair drains come out as well, so that the bench reads each half's current
+# through a source and not by device name, which an extracted netlist does not keep
+sense_drains = [f'DRAIN{pair}{half}' for pair in (9, 10, 14, 15) for half in 'AB']
+open_ports = inputs('SENSEP', 'SENSEN') + inout(*sense_drains)
+cell('tb/boost_n_open', booster_ports + inputs('VCN') + outputs('OUTP', 'OUTN') + open_ports,
+     boost_n(own['boost_n'], 'SENSEP', 'SENSEN', brought_out=True))
+cell('tb/boost_p_open', booster_ports + inputs('VCP') + outputs('OUTP', 'OUTN') + open_ports,
+     boost_p(own['boost_p'], 'SENSEP', 'SENSEN', brought_out=True))
 breaks = []
 for booster, gates in (('BN', ('GCNP', 'GCNN')), ('BP', ('GCPP', 'GCPN'))):
     breaks += outputs(f'{booster}_OUTP', f'{booster}_OUTN') + inputs(*gates, f'{booster}_SENSEP', f'{booster}_SENSEN')
-cell('tb/ota_fcgb_open', ota_ports + breaks, ota_fcgb(
-    block('xbn', 'tb/boost_n_open.sym', **booster_n, OUTP='BN_OUTP', OUTN='BN_OUTN', SENSEP='BN_SENSEP',
-          SENSEN='BN_SENSEN'),
-    block('xbp', 'tb/boost_p_open.sym', **booster_p, OUTP='BP_OUTP', OUTN='BP_OUTN', SENSEP='BP_SENSEP',
-          SENSEN='BP_SENSEN')))
+
+# drains after every break, so that the pins the bench already wires keep their places on the symbol
+drain_ports = inout(*(f'{booster}_{name}' for booster in ('BN', 'BP') for name in sense_drains))
+opened = {booster: {port: f'{booster}_{port}' for port in ['OUTP', 'OUTN', 'SENSEP', 'SENSEN'] + sense_drains}
+          for booster in ('BN', 'BP')}
+cell('tb/ota_fcgb_open', ota_ports + breaks + drain_ports, ota_fcgb(
+    block('xbn', 'tb/boost_n_open.sym', **booster_n, **opened['BN']),
+    block('xbp', 'tb/boost_p_open.sym', **booster_p, **opened['BP'])))
 
 feedback = own['cmfb_sc']
 capacitors = []

@@ -184,6 +184,22 @@ C {lab_pin.sym} 1920 -360 0 0 {name=l218 lab=gcpp}
 C {lab_pin.sym} 1920 -340 0 0 {name=l219 lab=gcpn}
 C {lab_pin.sym} 1920 -320 0 0 {name=l220 lab=bp_sensep}
 C {lab_pin.sym} 1920 -300 0 0 {name=l221 lab=bp_sensen}
+C {lab_pin.sym} 2080 -420 0 1 {name=l254 lab=bn_drain9a}
+C {lab_pin.sym} 2080 -400 0 1 {name=l255 lab=bn_drain9b}
+C {lab_pin.sym} 2080 -380 0 1 {name=l256 lab=bn_drain10a}
+C {lab_pin.sym} 2080 -360 0 1 {name=l257 lab=bn_drain10b}
+C {lab_pin.sym} 2080 -340 0 1 {name=l258 lab=bn_drain14a}
+C {lab_pin.sym} 2080 -320 0 1 {name=l259 lab=bn_drain14b}
+C {lab_pin.sym} 2080 -300 0 1 {name=l260 lab=bn_drain15a}
+C {lab_pin.sym} 2080 -280 0 1 {name=l261 lab=bn_drain15b}
+C {lab_pin.sym} 2080 -260 0 1 {name=l262 lab=bp_drain9a}
+C {lab_pin.sym} 2080 -240 0 1 {name=l263 lab=bp_drain9b}
+C {lab_pin.sym} 2080 -220 0 1 {name=l264 lab=bp_drain10a}
+C {lab_pin.sym} 2080 -200 0 1 {name=l265 lab=bp_drain10b}
+C {lab_pin.sym} 2080 -180 0 1 {name=l266 lab=bp_drain14a}
+C {lab_pin.sym} 2080 -160 0 1 {name=l267 lab=bp_drain14b}
+C {lab_pin.sym} 2080 -140 0 1 {name=l268 lab=bp_drain15a}
+C {lab_pin.sym} 2080 -120 0 1 {name=l269 lab=bp_drain15b}
 T {booster breaks, each probed as the outputs are; every source is zero unless the control block excites it} 2300 -640 0 0 0.3 0.3 {}
 C {vsource.sym} 2400 -520 0 0 {name=vbnp value="dc 0 ac 0"}
 C {lab_pin.sym} 2400 -550 0 1 {name=l222 lab=bn_outp}
@@ -233,15 +249,65 @@ C {lab_pin.sym} 2640 -70 0 1 {name=l251 lab=bp_outp}
 C {isource.sym} 2760 -100 0 0 {name=ibpcmn value="dc 0 ac 0"}
 C {lab_pin.sym} 2760 -130 0 1 {name=l252 lab=0}
 C {lab_pin.sym} 2760 -70 0 1 {name=l253 lab=bp_outn}
+T {sense-pair drains: each half read through its own zero-volt source, top terminal the side its current enters} 2900 -640 0 0 0.3 0.3 {}
+C {vsource.sym} 2960 -520 0 0 {name=vbn_drain9a value=0}
+C {lab_pin.sym} 2960 -550 0 1 {name=l270 lab=bn_outp}
+C {lab_pin.sym} 2960 -490 0 1 {name=l271 lab=bn_drain9a}
+C {vsource.sym} 3080 -520 0 0 {name=vbn_drain9b value=0}
+C {lab_pin.sym} 3080 -550 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 3080 -490 0 1 {name=l273 lab=bn_drain9b}
+C {vsource.sym} 3200 -520 0 0 {name=vbn_drain10a value=0}
+C {lab_pin.sym} 3200 -550 0 1 {name=l274 lab=bn_outn}
+C {lab_pin.sym} 3200 -490 0 1 {name=l275 lab=bn_drain10a}
+C {vsource.sym} 3320 -520 0 0 {name=vbn_drain10b value=0}
+C {lab_pin.sym} 3320 -550 0 1 {name=l276 lab=vdd}
+C {lab_pin.sym} 3320 -490 0 1 {name=l277 lab=bn_drain10b}
+C {vsource.sym} 3440 -520 0 0 {name=vbn_drain14a value=0}
+C {lab_pin.sym} 3440 -550 0 1 {name=l278 lab=bn_outn}
+C {lab_pin.sym} 3440 -490 0 1 {name=l279 lab=bn_drain14a}
+C {vsource.sym} 3560 -520 0 0 {name=vbn_drain14b value=0}
+C {lab_pin.sym} 3560 -550 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} 3560 -490 0 1 {name=l281 lab=bn_drain14b}
+C {vsource.sym} 3680 -520 0 0 {name=vbn_drain15a value=0}
+C {lab_pin.sym} 3680 -550 0 1 {name=l282 lab=bn_outp}
+C {lab_pin.sym} 3680 -490 0 1 {name=l283 lab=bn_drain15a}
+C {vsource.sym} 3800 -520 0 0 {name=vbn_drain15b value=0}
+C {lab_pin.sym} 3800 -550 0 1 {name=l284 lab=vdd}
+C {lab_pin.sym} 3800 -490 0 1 {name=l285 lab=bn_drain15b}
+C {vsource.sym} 2960 -240 0 0 {name=vbp_drain9a value=0}
+C {lab_pin.sym} 2960 -270 0 1 {name=l286 lab=bp_drain9a}
+C {lab_pin.sym} 2960 -210 0 1 {name=l287 lab=bp_outp}
+C {vsource.sym} 3080 -240 0 0 {name=vbp_drain9b value=0}
+C {lab_pin.sym} 3080 -270 0 1 {name=l288 lab=bp_drain9b}
+C {lab_pin.sym} 3080 -210 0 1 {name=l289 lab=vss}
+C {vsource.sym} 3200 -240 0 0 {name=vbp_drain10a value=0}
+C {lab_pin.sym} 3200 -270 0 1 {name=l290 lab=bp_drain10a}
+C {lab_pin.sym} 3200 -210 0 1 {name=l291 lab=bp_outn}
+C {vsource.sym} 3320 -240 0 0 {name=vbp_drain10b value=0}
+C {lab_pin.sym} 3320 -270 0 1 {name=l292 lab=bp_drain10b}
+C {lab_pin.sym} 3320 -210 0 1 {name=l293 lab=vss}
+C {vsource.sym} 3440 -240 0 0 {name=vbp_drain14a value=0}
+C {lab_pin.sym} 3440 -270 0 1 {name=l294 lab=bp_drain14a}
+C {lab_pin.sym} 3440 -210 0 1 {name=l295 lab=bp_outn}
+C {vsource.sym} 3560 -240 0 0 {name=vbp_drain14b value=0}
+C {lab_pin.sym} 3560 -270 0 1 {name=l296 lab=bp_drain14b}
+C {lab_pin.sym} 3560 -210 0 1 {name=l297 lab=vss}
+C {vsource.sym} 3680 -240 0 0 {name=vbp_drain15a value=0}
+C {lab_pin.sym} 3680 -270 0 1 {name=l298 lab=bp_drain15a}
+C {lab_pin.sym} 3680 -210 0 1 {name=l299 lab=bp_outp}
+C {vsource.sym} 3800 -240 0 0 {name=vbp_drain15b value=0}
+C {lab_pin.sym} 3800 -270 0 1 {name=l300 lab=bp_drain15b}
+C {lab_pin.sym} 3800 -210 0 1 {name=l301 lab=vss}
 C {code_shown.sym} -620 280 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 op
 
-* smallest share of a common-mode sense pair's tail current in either half, nominally 0.5
+* smallest share of a common-mode sense pair's tail current in either half, nominally 0.5, from the sources
+* on the drain ports, which an extracted netlist keeps where it renames the devices
 let boost_n_sense_share = 0.5
-foreach pair x9 x10 x14 x15
-  let sense = @m.xota.xbn.\{$pair\}.xma.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let reference = @m.xota.xbn.\{$pair\}.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
+foreach pair 9 10 14 15
+  let sense = i(vbn_drain\{$pair\}a)
+  let reference = i(vbn_drain\{$pair\}b)
   let share = sense / (sense + reference)
   if share < boost_n_sense_share
     let boost_n_sense_share = share
@@ -251,9 +317,9 @@ foreach pair x9 x10 x14 x15
   end
 end
 let boost_p_sense_share = 0.5
-foreach pair x9 x10 x14 x15
-  let sense = @m.xota.xbp.\{$pair\}.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
-  let reference = @m.xota.xbp.\{$pair\}.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
+foreach pair 9 10 14 15
+  let sense = i(vbp_drain\{$pair\}a)
+  let reference = i(vbp_drain\{$pair\}b)
   let share = sense / (sense + reference)
   if share < boost_p_sense_share
     let boost_p_sense_share = share
