@@ -227,6 +227,9 @@ also writes `ota_fcgb_open` with `boost_n_open` and `boost_p_open` into
 `xschem/tb/`, from the same device lists as the real cells. Each booster's
 outputs come out apart from the cascode gates they drive (BN_OUTP against
 GCNP and so on) and apart from its sense-pair gates (BN_SENSEP and so on).
+The drains of both halves of every sense pair come out as well, named after
+the pair and its half (BN_DRAIN9A for the sense half of boost_n's x9,
+BN_DRAIN9B for its reference half, up to BP_DRAIN15B).
 The testbench `xschem/tb/tb_boost_loop.sch` is the configuration of
 tb_loop, with the same parameters, around `ota_fcgb_open`. It closes every
 break through the zero-volt source of a Tian probe, and its control block
@@ -234,7 +237,13 @@ excites one break at a time: the main outputs, then each booster's
 differential and common-mode loop. It prints each loop's phase margin, each
 booster's unity-gain frequency over the main loop's and over the frequency
 at which the main loop's phase reaches -135 deg, and the smallest share of
-a sense pair's tail current in either half. `signoff/sha.toml` lists
+a sense pair's tail current in either half. The shares are read through a
+zero-volt source between each drain port and the net that the real cell
+ties it to, and never by device name, so that they run on an extracted
+netlist too. A drain also carries its junction and impact-ionization
+currents into the bulk, which moved a share by at most 3.3e-4 against the
+devices' channel currents. `tests/test_boost_sense.py` checks the ports,
+the sources and the share arithmetic. `signoff/sha.toml` lists
 `ota_fcgb_open` as a cell, so that signoff netlists it as it does ota_fcgb,
 and judges its rows on the schematic.
 
