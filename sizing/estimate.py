@@ -24,8 +24,8 @@ WORK = ROOT / "build" / "estimate"
 SCOPE = ("ota_fcgb", "ota_bias", "boost_n", "boost_p", "ota_fcgb_open", "boost_n_open", "boost_p_open",
          "cmfb_sc", "tgate_s1e", "tgate_s2", "tgate_sm", "tgate_l")
 
-# mimarray_cs is drawn whole, as its layout will be: 15 units a side in 5 rows of 6, with its dummy ring
-ARRAYS = {"mimarray_cs": {"unit": 7.9, "rows": 5, "cols": 6, "split": 2}}
+# mimarray_cs is drawn whole, as its layout will be: both sides' units in the squarest array, with its dummy ring
+ARRAYS = ("mimarray_cs",)
 
 # netlists copied with their substitutions: the cells signoff/sha.toml lists and the decks of the benches
 CELLS = ("sha_2ch", "ota_fcgb", "ota_fcgb_open", "cmfb_sc", "tgate_s1e", "tgate_s2", "tgate_sm", "tgate_l",
@@ -322,7 +322,7 @@ def substitute(text, replaced, classes):
             current = words[1]
             output.append(line)
             if current in ARRAYS:
-                output.append(f"xarray {' '.join(circuits[current][0])} {array_name(current)}")
+                output.append(f"xarray {' '.join(circuits[current][0])} {array_name(array_size(text, current))}")
             continue
         if head == ".ends" and current:
             ports, _, body = circuits[current]
@@ -347,9 +347,23 @@ def substitute(text, replaced, classes):
     return output
 
 
-def array_name(cell):
-    size = ARRAYS[cell]
-    return f"est_{cell}_unit{tag(size['unit'])}_rows{size['rows']}_cols{size['cols']}"
+def array_size(text, cell):
+    """Unit, rows, columns and split of an array cell, from the units its schematic places."""
+    ports, _, body = subcircuits(text)[cell]
+    units = [instance(line) for line in body if line.lower().startswith("x")]
+    if not units or any(kind != "mimarray" for _, _, kind, _ in units):
+        raise EstimateError(f"{cell} must place mimarray units only")
+    sizes = {values.get("unit") for _, _, _, values in units}
+    if len(sizes) != 1 or None in sizes:
+        raise EstimateError(f"{cell} places units of more than one size: {sorted(map(str, sizes))}")
+    split = len(ports) // 2
+    count = len(units)
+    rows = max(row for row in range(1, int(count ** 0.5) + 1) if count % row == 0)
+    return {"unit": number(sizes.pop()), "rows": rows, "cols": count // rows, "split": split}
+
+
+def array_name(size):
+    return f"est_mimarray_unit{tag(size['unit'])}_rows{size['rows']}_cols{size['cols']}_split{size['split']}"
 
 
 def estimate_netlist(name, text, replaced):
@@ -454,8 +468,9 @@ def build():
     for name, (kind, values, definition) in found.items():
         calls[name] = generator_call(kind, values, name)
         schematics[name] = schematic_text(name, definition, values)
-    for cell, size in ARRAYS.items():
-        name = array_name(cell)
+    for cell in ARRAYS:
+        size = array_size(texts[cell], cell)
+        name = array_name(size)
         calls[name] = generator_call("mimarray", size, name)
         schematics[name] = array_schematic(name, texts[cell], cell)
     draw(calls)

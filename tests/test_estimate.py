@@ -91,6 +91,21 @@ class Substitution(unittest.TestCase):
         self.assertIn("cwire_cell_1 N1 VSS 2f", lines)
         self.assertEqual(len(lines), 2)
 
+    def array(self, units, unit="7.9", extra=""):
+        lines = [f"x{index} TOP{1 + index % 2} BOT{1 + index % 2} mimarray unit={unit}" for index in range(units)]
+        return "\n".join([".subckt mimarray_cs TOP1 BOT1 TOP2 BOT2 B"] + lines + [extra, ".ends"])
+
+    def test_array_shape_from_its_units(self):
+        self.assertEqual(estimate.array_size(self.array(30), "mimarray_cs"),
+                         {"unit": 7.9, "rows": 5, "cols": 6, "split": 2})
+        self.assertEqual(estimate.array_size(self.array(40), "mimarray_cs")["rows"], 5)
+
+    def test_array_of_mixed_units_fails(self):
+        with self.assertRaises(estimate.EstimateError):
+            estimate.array_size(self.array(30, extra="x99 TOP1 BOT1 mimarray unit=6"), "mimarray_cs")
+        with self.assertRaises(estimate.EstimateError):
+            estimate.array_size(self.array(30, extra="x99 TOP1 BOT1 VSS VSS mos_n w=1 l=1 nf=1"), "mimarray_cs")
+
     def test_unknown_primitive_kind_fails(self):
         with self.assertRaises(estimate.EstimateError):
             estimate.generator_call("resistor", {"w": "1"}, "x")
