@@ -11,3 +11,6 @@ C {ipin.sym} -80 -20 0 0 {name=p3 lab=GA}
 C {ipin.sym} 80 -20 0 1 {name=p4 lab=GB}
 C {iopin.sym} 0 60 0 0 {name=p5 lab=S}
 C {iopin.sym} 80 20 0 0 {name=p6 lab=B}
+C {dummy_n.sym} 320 0 0 0 {name=xd1 w=6.78 l=0.865 count=4}
+C {lab_pin.sym} 340 -30 0 1 {name=ld1t lab=S}
+C {lab_pin.sym} 340 30 0 1 {name=ld1b lab=B}

@@ -9,3 +9,6 @@ C {iopin.sym} 20 -30 0 0 {name=p1 lab=D}
 C {ipin.sym} -20 0 0 0 {name=p2 lab=G}
 C {iopin.sym} 20 30 0 0 {name=p3 lab=S}
 C {iopin.sym} 20 0 0 0 {name=p4 lab=B}
+C {dummy_p.sym} 320 0 0 0 {name=xd1 w=3.44 l=3.705 count=4}
+C {lab_pin.sym} 340 -30 0 1 {name=ld1t lab=S}
+C {lab_pin.sym} 340 30 0 1 {name=ld1b lab=B}

@@ -11,3 +11,9 @@ C {ipin.sym} 0 -60 0 0 {name=p3 lab=CLK}
 C {ipin.sym} 0 60 0 0 {name=p4 lab=CLKB}
 C {iopin.sym} -40 -60 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -40 60 0 1 {name=p6 lab=VSS}
+C {dummy_n.sym} 320 0 0 0 {name=xd1 w=1 l=0.5 count=2}
+C {lab_pin.sym} 340 -30 0 1 {name=ld1t lab=A}
+C {lab_pin.sym} 340 30 0 1 {name=ld1b lab=VSS}
+C {dummy_p.sym} 440 0 0 0 {name=xd2 w=2 l=0.5 count=2}
+C {lab_pin.sym} 460 -30 0 1 {name=ld2t lab=A}
+C {lab_pin.sym} 460 30 0 1 {name=ld2b lab=VDD}

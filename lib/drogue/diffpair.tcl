@@ -43,9 +43,9 @@ namespace eval drogue {
         set bcount [expr {int(round($bfingers)) / 2}]
         set rows [arrange_cc $acount $bcount]
         lassign [draw_rows ${-type} $finger ${-l} $rows ${-dummies} \
-                     {A DA B DB} {A GA B GB} S] extent straps
+                     {A DA B DB} {A GA B GB} S] extent straps ties
         set extent [join_straps $straps $extent {GB}]
-        finish ${-type} $extent $straps {DA DB GA GB S} ${-ring} ${-ringwidth}
+        finish ${-type} $extent $straps {DA DB GA GB S} ${-ring} ${-ringwidth} $ties
         return ${-name}
     }
 }

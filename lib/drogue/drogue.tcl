@@ -12,7 +12,7 @@ source $drogue::ruletable
 
 # every rule a generator reads must be in the table before a cell is started
 foreach name {
-    grid diff.tap.space li.licon.enc1 li.space licon.diff.enc1
+    grid diff.tap.space li.licon.enc1 li.space li.width licon.diff.enc1
     licon.gate.space licon.poly.enc1 licon.poly.enc licon.size licon.space
     licon.tap.enc1 mcon.space met1.mcon.enc1 met1.mcon.enc met1.space
     nwell.ntap.enc nwell.pdiff.enc pc.diff.space pc.pdiff.space poly.endcap

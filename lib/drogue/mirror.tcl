@@ -27,9 +27,9 @@ namespace eval drogue {
         set bcount [expr {${-ratio} * $acount}]
         set rows [arrange_${-style} $acount $bcount]
         lassign [draw_rows ${-type} $finger ${-l} $rows ${-dummies} \
-                     {A IN B OUT} {A IN B IN} S] extent straps
+                     {A IN B OUT} {A IN B IN} S] extent straps ties
         set extent [join_straps $straps $extent {}]
-        finish ${-type} $extent $straps {IN OUT S} ${-ring} ${-ringwidth}
+        finish ${-type} $extent $straps {IN OUT S} ${-ring} ${-ringwidth} $ties
         return ${-name}
     }
 }

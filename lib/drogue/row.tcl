@@ -66,9 +66,12 @@ namespace eval drogue {
     # strapped below on met1 with the gates of the first gate net joined
     # under them; drains of device A come up to a met1 strap and drains of
     # device B through via1 pads to a met2 strap above it; a second gate net
-    # leaves at the top to its own bar.  Dummies take the net of the end
-    # column beside them, the source, or a drain after an odd count of
-    # fingers.  Returns the extent and a list of straps {net layer x1 y1 x2 y2}.
+    # leaves at the top to its own bar.  A dummy's diffusion is the end
+    # column's net, and its gate is contacted beside the low gate bar and
+    # carried out on li to the row's side, where the ring or the tie frame
+    # of finish takes it to the rail.  Returns the extent, a list of straps
+    # {net layer x1 y1 x2 y2} and a list of ties {side x y1 y2}, each the
+    # end of a dummy's li at the row's side.
     proc draw_row {kind finger length devices dummies drains gates source} {
         set diff [mvtype $kind diff]
         set diffc [mvtype $kind diffc]
@@ -153,6 +156,7 @@ namespace eval drogue {
         set hightop [expr {$highbottom + $contact + 2 * $pcenc}]
         set low {}
         set high {}
+        set ties {}
         for {set gate 0} {$gate < $gatecount} {incr gate} {
             set x [expr {$end + $contact + $gap + $gate * $pitch}]
             set xr [expr {$x + $length}]
@@ -169,31 +173,19 @@ namespace eval drogue {
                 continue
             }
 
-            # Dummy gate contacted inside the strap of the net on both its
-            # sides, the source below or a drain above.  The li patch also
-            # reaches away from the diffusion, which keeps it above li.6's
-            # minimum area.
-            set owner [lindex $owners [expr {$local < 0 ? $gate : $gate + 1}]]
+            # dummy gate, contacted in the band of the low gate bar
             lassign [span [expr {($x + $xr) / 2.0}] $contact] cx1 cx2
-            if {$owner eq "S"} {
-                set cy2 [expr {$stop - $enc1}]
-                set cy1 [expr {$cy2 - $contact}]
-                rect poly $x [expr {$cy1 - [rule licon.poly.enc]}] $xr [expr {$finger + $endcap}]
-                set ly1 [expr {$cy1 - $liext}]
-                set ly2 $cy2
-            } else {
-                if {$owner eq "B" && $twodrains} {
-                    error "drogue::draw_row: a dummy cannot be tied to the met2 drain of device B"
-                }
-                set cy1 [expr {$abottom + $enc1}]
-                set cy2 [expr {$cy1 + $contact}]
-                rect poly $x [expr {-$endcap}] $xr [expr {$cy2 + [rule licon.poly.enc]}]
-                set ly1 $cy1
-                set ly2 [expr {$cy2 + $liext}]
-            }
+            set cy1 [expr {$lowbottom + $pcenc}]
+            set cy2 [expr {$lowtop - $pcenc}]
+            rect poly $x $lowbottom $xr [expr {$finger + $endcap}]
             rect pc $cx1 $cy1 $cx2 $cy2
-            rect locali [expr {$cx1 - $liext}] $ly1 [expr {$cx2 + $liext}] $ly2
-            rect mcon $cx1 $cy1 $cx2 $cy2
+            if {$local < 0} {
+                rect locali 0 $cy1 [expr {$cx2 + $liext}] $cy2
+                dict set ties left [list left 0 $cy1 $cy2]
+            } else {
+                rect locali [expr {$cx1 - $liext}] $cy1 $xend $cy2
+                dict set ties right [list right $xend $cy1 $cy2]
+            }
         }
 
         set bottom $lowbottom
@@ -204,7 +196,8 @@ namespace eval drogue {
             lappend straps [list $upnet metal1 {*}[gate_bar $high $highbottom $hightop]]
             set top $hightop
         }
-        return [dict create extent [list 0 $bottom $xend $top] straps $straps]
+        return [dict create extent [list 0 $bottom $xend $top] straps $straps \
+                    ties [dict values $ties]]
     }
 
     # poly bar over the listed gate edges, contacted up to met1
@@ -290,10 +283,11 @@ namespace eval drogue {
         return [list $ex1 $ey1 $ex2 $ey2]
     }
 
-    # rows stacked upward, each placed above the last; straps and extent in
-    # cell coordinates
+    # rows stacked upward, each placed above the last; extent, straps and
+    # ties in cell coordinates
     proc draw_rows {kind finger length rows dummies drains gates source} {
         set straps {}
+        set ties {}
         set extent {}
         foreach pairs $rows {
             place 0 0
@@ -305,6 +299,10 @@ namespace eval drogue {
                 lassign $record net layer x1 y1 x2 y2
                 lappend straps [list $net $layer $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
             }
+            foreach record [dict get $row ties] {
+                lassign $record side x y1 y2
+                lappend ties [list $side $x [expr {$y1 + $offset}] [expr {$y2 + $offset}]]
+            }
             lassign [dict get $row extent] x1 y1 x2 y2
             set box [list $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
             if {$extent eq {}} {
@@ -315,7 +313,7 @@ namespace eval drogue {
             }
         }
         place 0 0
-        return [list $extent $straps]
+        return [list $extent $straps $ties]
     }
 
     # bottom of a row's lowest gate bar, to stack rows without painting
@@ -324,9 +322,11 @@ namespace eval drogue {
         return [expr {-$clear - $strap - [rule met1.space] - [rule licon.size] - 2 * [rule licon.poly.enc1]}]
     }
 
-    # gap between diffusion and a strap, and the strap's height.  The gap
-    # keeps a dummy's poly contact inside the strap clear of the diffusion
-    # and of the contact columns' li.
+    # Gap between diffusion and a strap, and the strap's height.  The gap
+    # still leaves room for a poly contact inside the strap, clear of the
+    # diffusion and of the contact columns' li, although dummies are now
+    # contacted beside the gate bar, so that the pfet rows keep the size at
+    # which they were signed off.
     proc strap_metrics {kind} {
         set enc1 [rule met1.mcon.enc1]
         set pcspace [expr {$kind eq "p" ? [rule pc.pdiff.space] : [rule pc.diff.space]}]
@@ -348,8 +348,9 @@ namespace eval drogue {
                           [rule li.space], [rule met1.space])}]
     }
 
-    # port labels on the first strap of each net, then the ring
-    proc finish {type extent straps ports ring width} {
+    # port labels on the first strap of each net, then the ring, or the tie
+    # frame that takes the dummy gates when there is no ring
+    proc finish {type extent straps ports ring width ties} {
         set index 1
         foreach port $ports {
             foreach record $straps {
@@ -364,12 +365,51 @@ namespace eval drogue {
         set box [grow $extent [ring_clearance]]
         if {$ring} {
             set outer [draw_ring [expr {$type eq "n" ? "p" : "n"}] $box $width]
+            tie $ties $box
             lassign $outer ox1 oy1 ox2
             pin B metal1 $index $ox1 $oy1 $ox2 [lindex $box 1]
-        } elseif {$type eq "p"} {
+            return
+        }
+        if {$ties ne {}} {
+            tie_frame $extent $ties $index
+        }
+        if {$type eq "p"} {
             rect nwell {*}[grow $extent [rule nwell.pdiff.enc]]
         } else {
             hvi {*}[grow $extent [hvi_reach 0]]
         }
+    }
+
+    # dummy gates' li carried from the row's sides to the box's sides
+    proc tie {ties box} {
+        lassign $box x1 - x2
+        foreach record $ties {
+            lassign $record side x y1 y2
+            if {$side eq "left"} {
+                rect locali $x1 $y1 $x $y2
+            } else {
+                rect locali $x $y1 $x2 $y2
+            }
+        }
+    }
+
+    # Closed li frame just outside the extent, with met1 along its bottom
+    # labelled B.  It joins the dummy gates of a row drawn without a ring,
+    # and the designer ties B to the rail of the ring placed around it.
+    proc tie_frame {extent ties index} {
+        set enc [rule met1.mcon.enc]
+        set enc1 [rule met1.mcon.enc1]
+        set gap [expr {max([rule li.space], [rule met1.space] + $enc)}]
+        set inner [grow $extent $gap]
+        lassign $inner x1 y1 x2 y2
+        lassign [grow $inner [rule li.width]] ox1 oy1 ox2 oy2
+        rect locali $ox1 $oy1 $ox2 $y1
+        rect locali $ox1 $y2 $ox2 $oy2
+        rect locali $ox1 $y1 $x1 $y2
+        rect locali $x2 $y1 $ox2 $y2
+        tie $ties $inner
+        rect mcon [expr {$ox1 + $enc1}] $oy1 [expr {$ox2 - $enc1}] $y1
+        rect metal1 $ox1 [expr {$oy1 - $enc}] $ox2 [expr {$y1 + $enc}]
+        pin B metal1 $index $ox1 [expr {$oy1 - $enc}] $ox2 [expr {$y1 + $enc}]
     }
 }

@@ -1,15 +1,18 @@
 namespace eval drogue {
 
     # transmission gate: nfet row in a p+ ring below, pfet row turned upside
-    # down in its n-well ring above, so that both drain straps (B) face each
-    # other.  Vertical met2 lines, alternately B and A, join the rows along
-    # their whole length to keep the strap resistance out of Ron.
+    # down in its n-well ring above, so that the straps of the terminal
+    # between the fingers face each other.  -ends names the terminal on the
+    # end columns, A unless asked.  Vertical met2 lines, alternately B and
+    # A, join the rows along their whole length to keep the strap
+    # resistance out of Ron.
     proc tgate {args} {
         set options [parse drogue::tgate [spec {
             {-wn size {}}
             {-wp size {}}
             {-l size {}}
             {-nf count 1}
+            {-ends a|b a}
         } -dummies -ringwidth -name -replace] $args]
         dict with options {}
         ongrid drogue::tgate "-wn / -nf (finger width)" [expr {${-wn} / ${-nf}}]
@@ -17,6 +20,9 @@ namespace eval drogue {
 
         if {${-name} eq "auto"} {
             set -name tgate_wn[tag ${-wn}]_wp[tag ${-wp}]_l[tag ${-l}]_nf${-nf}
+            if {${-ends} eq "b"} {
+                append -name _b
+            }
         }
         newcell drogue::tgate ${-name} ${-replace}
         set clearance [ring_clearance]
@@ -39,6 +45,13 @@ namespace eval drogue {
         place 0 0
         set pouter [draw_ring n $pbox $width]
 
+        # dummy gates to the rings
+        tie [dict get $nrow ties] $nbox
+        tie [lmap record [dict get $prow ties] {
+            lassign $record side x y1 y2
+            list $side $x [expr {$originy - $y2}] [expr {$originy - $y1}]
+        }] $pbox
+
         # one HVI over both rings, so that the p ring's never stops short of
         # the n-well
         set low [grow $nouter [hvi_reach $width]]
@@ -47,10 +60,12 @@ namespace eval drogue {
             [expr {max([lindex $low 2], [lindex $high 2])}] [lindex $high 3]
 
         # met2 lines between the rows
-        set nstraps [dict create A [dict get $nrow S] B [dict get $nrow D]]
+        set outer [string toupper ${-ends}]
+        set inner [expr {$outer eq "A" ? "B" : "A"}]
+        set nstraps [dict create $outer [dict get $nrow S] $inner [dict get $nrow D]]
         set pstraps [dict create \
-            A [flip_box [dict get $prow S] $originy] \
-            B [flip_box [dict get $prow D] $originy]]
+            $outer [flip_box [dict get $prow S] $originy] \
+            $inner [flip_box [dict get $prow D] $originy]]
         set xend [lindex [dict get $nrow extent] 2]
         set line 0.6
         set count [expr {max(2, 2 * int($xend / 6.0))}]
