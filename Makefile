@@ -5,7 +5,7 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; s
 XSCHEM_TB = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 PRIMITIVES = mos_n_s mos_n_m mos_n_l mos_p_s mos_p_m mos_p_l \
-             tgate_s tgate_m tgate_l \
+             tgate_s tgate_m tgate_l mos_n_m_d tgate_m_b \
              ring_p_s ring_p_m ring_p_l ring_n_s ring_n_m ring_n_l
 PRIMITIVES += mirror_inter_n_s mirror_inter_n_m mirror_inter_n_l mirror_inter_p_s mirror_inter_p_m mirror_inter_p_l mirror_cc_n_s mirror_cc_n_m mirror_cc_n_l \
               mirror_cc_p_s mirror_cc_p_m mirror_cc_p_l diffpair_cc_n_s diffpair_cc_n_m diffpair_cc_n_l diffpair_cc_p_s diffpair_cc_p_m diffpair_cc_p_l

@@ -12,9 +12,11 @@ set cells {
     mos_p_s   {drogue::mos -type p -w 2 -l 0.5 -nf 2}
     mos_p_m   {drogue::mos -type p -w 8 -l 1 -nf 4}
     mos_p_l   {drogue::mos -type p -w 32 -l 2 -nf 8}
+    mos_n_m_d {drogue::mos -type n -w 8 -l 1 -nf 4 -ends d}
     tgate_s   {drogue::tgate -wn 2 -wp 4 -l 0.5 -nf 2}
     tgate_m   {drogue::tgate -wn 20 -wp 40 -l 0.7 -nf 4}
     tgate_l   {drogue::tgate -wn 75 -wp 150 -l 0.5 -nf 15}
+    tgate_m_b {drogue::tgate -wn 20 -wp 40 -l 0.7 -nf 4 -ends b}
     mirror_inter_n_s  {drogue::mirror -style inter -type n -w 2 -l 1 -nf 2 -ratio 1}
     mirror_inter_n_m  {drogue::mirror -style inter -type n -w 8 -l 2 -nf 4 -ratio 2}
     mirror_inter_n_l  {drogue::mirror -style inter -type n -w 24 -l 4 -nf 6 -ratio 4}

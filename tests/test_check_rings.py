@@ -9,7 +9,8 @@ from magic_batch import CASES, FAULTS, ROOT, built, magic, magic_all, tagged
 
 CHECK_RINGS = ROOT / "checks" / "check_rings.tcl"
 MAG = ROOT / "build" / "mag"
-PRIMITIVES = ["mos_n_s", "mos_n_m", "mos_n_l", "mos_p_s", "mos_p_m", "mos_p_l", "tgate_s", "tgate_m", "tgate_l"]
+PRIMITIVES = ["mos_n_s", "mos_n_m", "mos_n_l", "mos_p_s", "mos_p_m", "mos_p_l", "mos_n_m_d",
+              "tgate_s", "tgate_m", "tgate_l", "tgate_m_b"]
 LATER = ("mirror_", "diffpair_", "mimarray_")
 BOX = r"\((-?[0-9.e-]+ ){3}-?[0-9.e-]+\) um"
 DEVICE = re.compile(rf"^(instance \S+ \(\S+\): )?(nmos|pmos|mim) at {BOX}: ")

@@ -30,6 +30,12 @@ GARBLED = {
         ("mos_finger_off_grid", "-type n -w 2 -l 0.5 -nf 3", "-nf"),
         ("mos_replace", "-type n -w 2 -l 0.5 -replace yes", "-replace"),
         ("mos_name_blank", "-type n -w 2 -l 0.5 -name {}", "-name"),
+        ("mos_ends_upper", "-type n -w 2 -l 0.5 -nf 2 -ends S", "-ends"),
+        ("mos_ends_tgate", "-type n -w 2 -l 0.5 -nf 2 -ends a", "-ends"),
+        ("mos_ends_both", "-type n -w 2 -l 0.5 -nf 2 -ends sd", "-ends"),
+        ("mos_ends_space", "-type n -w 2 -l 0.5 -nf 2 -ends {d }", "-ends"),
+        ("mos_ends_blank", "-type p -w 2 -l 0.5 -nf 2 -ends {}", "-ends"),
+        ("mos_ends_no_value", "-type p -w 2 -l 0.5 -nf 2 -ends", "-ends"),
     ],
     "drogue::ring": [
         ("ring_unknown", "-kind p -box {0 0 2 2} -width 0.3 -nf 2", "-nf"),
@@ -61,6 +67,11 @@ GARBLED = {
         ("tgate_type", "-wn 2 -wp 4 -l 0.5 -type n", "-type"),
         ("tgate_no_wp", "-wn 2 -l 0.5", "-wp"),
         ("tgate_finger_off_grid", "-wn 3 -wp 4.01 -l 0.5 -nf 3", "-wp"),
+        ("tgate_ends_upper", "-wn 2 -wp 4 -l 0.5 -nf 2 -ends B", "-ends"),
+        ("tgate_ends_mos", "-wn 2 -wp 4 -l 0.5 -nf 2 -ends s", "-ends"),
+        ("tgate_ends_both", "-wn 2 -wp 4 -l 0.5 -nf 2 -ends ab", "-ends"),
+        ("tgate_ends_blank", "-wn 2 -wp 4 -l 0.5 -nf 2 -ends {}", "-ends"),
+        ("tgate_ends_no_value", "-wn 2 -wp 4 -l 0.5 -nf 2 -ends", "-ends"),
     ],
     "drogue::mirror": [
         ("mirror_style", "-style ring -type n -w 4 -l 1 -nf 2", "-style"),
@@ -73,6 +84,7 @@ GARBLED = {
         ("mirror_no_value", "-style cc -type p -w 4 -l 1 -nf", "-nf"),
         ("mirror_unknown", "-style cc -type p -w 4 -l 1 -wb 2", "-wb"),
         ("mirror_finger_off_grid", "-style cc -type n -w 4.01 -l 1 -nf 4", "-w"),
+        ("mirror_ends", "-style inter -type n -w 4 -l 1 -nf 2 -ends d", "-ends"),
     ],
     "drogue::diffpair": [
         ("diffpair_no_width", "-type n -l 1 -nf 4", "-w"),
@@ -83,12 +95,15 @@ GARBLED = {
         ("diffpair_size_zero", "-type p -w 4 -l 0 -nf 4", "-l"),
         ("diffpair_type", "-type x -w 4 -l 1 -nf 4", "-type"),
         ("diffpair_unknown", "-type n -w 4 -l 1 -nf 4 -ratio 2", "-ratio"),
+        ("diffpair_ends", "-type p -w 4 -l 1 -nf 4 -ends s", "-ends"),
     ],
 }
 
 SIGNED_OFF = {
     **{f"mos_{kind}_{size}": ["D", "G", "S", "B"] for kind in "np" for size in "sml"},
     **{f"tgate_{size}": ["A", "B", "CLK", "CLKB", "VDD", "VSS"] for size in "sml"},
+    "mos_n_m_d": ["D", "G", "S", "B"],
+    "tgate_m_b": ["A", "B", "CLK", "CLKB", "VDD", "VSS"],
     **{f"ring_{kind}_{size}": ["B"] for kind in "pn" for size in "sml"},
     **{f"mirror_{style}_{kind}_{size}": ["IN", "OUT", "S", "B"] for style in ("inter", "cc") for kind in "np" for size in "sml"},
     **{f"diffpair_cc_{kind}_{size}": ["DA", "DB", "GA", "GB", "S", "B"] for kind in "np" for size in "sml"},
@@ -378,9 +393,16 @@ def hvi_hints(path):
 class OddSteps(unittest.TestCase):
     """Every generator at an odd number of 5 nm steps in length and ring width."""
 
-    CELLS = ["mos_n", "mos_p", "mos_n_bare", "tgate", "mirror_n", "mirror_p",
-             "diffpair_n", "diffpair_p", "ring_p", "ring_n", "mimarray"]
-    P_RINGS = ["mos_n", "tgate", "mirror_n", "diffpair_n", "ring_p", "mimarray", "mos_n_bare"]
+    CELLS = ["mos_n", "mos_p", "mos_n_bare", "mos_p_bare", "mos_n_d", "mos_p_s", "tgate", "tgate_a", "tgate_b",
+             "mirror_n", "mirror_p", "mirror_n_bare", "diffpair_n", "diffpair_p", "diffpair_p_bare",
+             "ring_p", "ring_n", "mimarray"]
+    P_RINGS = ["mos_n", "mos_n_d", "tgate", "tgate_a", "tgate_b", "mirror_n", "diffpair_n", "ring_p", "mimarray",
+               "mos_n_bare", "mirror_n_bare"]
+    BARE = ["mos_n_bare", "mos_p_bare", "mirror_n_bare", "diffpair_p_bare"]
+
+    # the tap rules, which a cell drawn without a ring leaves to the ring
+    # placed around it
+    TAP_RULES = ("(LU.2)", "(LU.3)", "(nwell.4)")
 
     @classmethod
     def setUpClass(cls):
@@ -402,6 +424,29 @@ class OddSteps(unittest.TestCase):
                 path = self.out / f"{cell}.mag"
                 self.assertTrue(read_mag(path).get("polycont") or cell.startswith(("ring", "mim")), "no poly contact drawn")
                 self.assertEqual(contact_faults(path, self.micron), [])
+
+    def test_magic_finds_no_fault(self):
+        process = magic(CASES / "drc.tcl", self.out, {"OUT": str(self.out)})
+        lines = tagged(process, "drc:")
+        self.assertIn("done", lines, f"drc.tcl did not finish:\n{process.stdout[-2000:]}\n{process.stderr[-2000:]}")
+        found = {}
+        for line in lines[:-1]:
+            name, count, *why = line.split(" ", 2)
+            found[name] = (int(count), [reason for reason in " ".join(why).split(" | ") if reason])
+        for cell in self.CELLS:
+            with self.subTest(cell):
+                count, reasons = found[cell]
+                if cell in self.BARE:
+                    self.assertTrue(all(reason.endswith(self.TAP_RULES) for reason in reasons), reasons)
+                else:
+                    self.assertEqual((count, reasons), (0, []))
+
+    def test_row_without_ring_has_port_b(self):
+        for cell in self.BARE:
+            with self.subTest(cell):
+                labels = [line.split()[-1] for line in (self.out / f"{cell}.mag").read_text().splitlines()
+                          if line.startswith("rlabel")]
+                self.assertEqual(labels[-1], "B")
 
     def test_thick_oxide_hint_is_saved(self):
         for cell in self.CELLS:

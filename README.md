@@ -14,9 +14,9 @@ Converter with Multi SHA Structure*.
 
 | Procedure | Draws | Arguments (um) |
 |---|---|---|
-| `drogue::mos` | a row of nfet or pfet fingers with shared diffusion, sources strapped below, drains above, gates joined under the source strap, dummies at both ends, in its own ring | `-type n\|p -w -l -nf -dummies -ring -ringwidth -name -replace` |
+| `drogue::mos` | a row of nfet or pfet fingers with shared diffusion, the terminal named by `-ends` on the end columns and strapped below, the other terminal above, gates joined under the lower strap, dummies at both ends, in its own ring | `-type n\|p -w -l -nf -ends s\|d -dummies -ring -ringwidth -name -replace` |
 | `drogue::ring` | a closed p+ tap ring in the substrate or n+ tap ring in an n-well, contacted to met1 all round | `-kind p\|n -box {x1 y1 x2 y2} -width -net -name -replace` |
-| `drogue::tgate` | a CMOS transmission gate, nfet in a p+ ring below the pfet in its n-well ring, joined by met2 | `-wn -wp -l -nf -dummies -ringwidth -name -replace` |
+| `drogue::tgate` | a CMOS transmission gate, nfet in a p+ ring below the pfet in its n-well ring, joined by met2, the terminal named by `-ends` on the end columns | `-wn -wp -l -nf -ends a\|b -dummies -ringwidth -name -replace` |
 | `drogue::mirror` | a 1:ratio current mirror, interdigitated in one row (`-style inter`) or common-centroid in two rows (`-style cc`), dummies at both ends, in its own ring | `-style inter\|cc -type n\|p -w -l -nf -ratio -dummies -ring -ringwidth -name -replace` |
 | `drogue::diffpair` | a common-centroid differential pair in two rows (ABBA over BAAB), dummies at both ends, tail strapped on both rows, in its own ring | `-type n\|p -w` (or `-wa -wb`) `-l -nf -dummies -ring -ringwidth -name -replace` |
 | `drogue::mimarray` | a rows x cols array of square sky130_fd_pr__cap_mim_m3_1 units split into `-split` common-centroid capacitors, top plates on met4 tracks to met3 buses above, bottom plates on met3 tracks to met2 buses below, neighbouring columns mirrored so that no channel holds both plates' tracks, a ring of dummy units tied to B, in a p+ ring | `-unit -rows -cols -split -ringwidth -name -replace` |
@@ -30,6 +30,45 @@ generator refuses a garbled call with one error line that names the
 argument. It does not clamp to the rules, so a size below a rule is drawn as
 asked and fails DRC. The rule values live in `lib/drogue/rules_5v0.tcl`,
 each with the name of the kit rule it comes from.
+
+A dummy finger shares the diffusion of the end column beside it, so its
+source and drain are on that column's net. Its gate goes to the rail of its
+kind: an nfet dummy's gate to the p+ ring and a pfet dummy's gate to the
+n-well ring (B, or VSS and VDD in the transmission gate). The gate is
+contacted beside the lower gate bar and carried on li to the side of the
+ring. A row drawn with `-ring 0` joins its dummy gates to a closed li frame
+just outside the row, with met1 along its bottom labelled B as the last
+port, and the designer ties B to the rail of the ring placed around the
+row. Such a row fails the tap rules LU.2, LU.3 and nwell.4 until that ring
+is there. With `-dummies 0` it has neither frame nor port B.
+
+| Option | Values | Default | Takes the end columns |
+|---|---|---|---|
+| `-ends` of `drogue::mos` | `s`, `d` | `s` | the source or the drain |
+| `-ends` of `drogue::tgate` | `a`, `b` | `a` | A or B, in both rows |
+
+The dummies and the junction area that Magic gives them land on the net at
+the ends, which should be a rail or the less sensitive terminal. With an
+even finger count the other terminal sits only between fingers, in nf/2
+columns against nf/2 + 1, and so has the smaller junction. With an odd
+count one end is the source and the other the drain, whichever `-ends`
+names. Mirrors and diff pairs keep their common source at the ends.
+A name made by the generator ends in `_d` or `_b` when `-ends` is not the
+default.
+
+Magic 8.3.629 gives the first device whose source and drain are both on
+one node that node's whole diffusion as its source area, on top of the
+share each finger already carries. tgate_l has 15 fingers, so A and B
+each hold one nfet and one pfet dummy (`signoff extract
+signoff/primitives.toml tgate_l`). Each nfet dummy carries as =
+12.625 um2 and ps = 95.05 um beside the fingers' 0.7 um2 each, and each
+pfet dummy 25.25 um2 beside 1.4 um2, so the extracted netlist gives A and
+B about twice their drawn junction. The figures are the same with the
+dummy gates on the rails as they were with the gates on the end nets.
+`tests/test_dummies.py` holds this on `drogue::mos -type n -w 2 -l 0.5
+-nf 2` with both values of `-ends`: the first dummy carries the end net's
+whole 1.13 um2 and 10.26 um, the second none, and the end net sums to
+1.835 um2 against 1.13 um2 drawn, while the inner net keeps its 0.28 um2.
 
 Every size in microns, every corner of `-box` and every finger width
 (`-w / -nf`) must lie on the 5 nm grid. A value off the grid is refused, for
@@ -105,10 +144,19 @@ generator call:
 | diffpair_n, diffpair_p | `wa wb l nf` | `-wa wa -wb wb -l l -nf nf`, or `-w wa` when `wa` = `wb` |
 | mimarray | `unit` | `-unit unit`, one symbol for each active unit, with its plates on the capacitor's TOP and BOT |
 | ring_p, ring_n | none | the ring holds no device |
+| dummy_n, dummy_p | `w l count` | the finger width, `-l` and the number of dummy fingers on the net |
 
-Dummies and rings do not appear in the schematic. The dummies are shorted
-in the layout, and sign-off's LVS drops shorted devices, whereas netgen run
-with the kit's setup alone reports them as extra devices.
+Rings do not appear in the schematic, but dummies do. Sign-off's LVS drops
+only a device whose source, gate and drain share one net, and a dummy with
+its gate on the rail and its diffusion on a signal net is compared like any
+other device. The schematic places `dummy_n` or `dummy_p` on each net that
+holds dummies, with T on that net, B on the rail, `w` the finger width and
+`count` the number of dummy fingers on T. A row with an even finger count
+has 2 `-dummies` on its end net, and one with an odd count has `-dummies`
+on each terminal. A common-centroid mirror or diff pair has two rows, or
+one when each device has a single finger pair. The dummy symbols are
+netlisted for LVS only (xschem's `lvs_format`), so a simulation of the
+schematic runs without them, and the extracted netlist has them.
 
 A cell of the designer's own is signed off with the machine's `signoff`
 command, which runs DRC, LVS and extraction and simulates the extracted
@@ -162,7 +210,8 @@ cell = "my_mirror"
 
 The whole example is in `tests/cases/own_cell/`: the Magic script that
 draws `my_mirror` (a common-centroid 1:3 NMOS mirror, 6 um / 1.5 um in
-6 fingers), its schematic and symbol, and the testbench `tb_my_mirror.sch`
+6 fingers), its schematic with the four dummy fingers on S, its symbol,
+and the testbench `tb_my_mirror.sch`
 (xschem netlists it without `lvs_netlist`, and its ngspice control block
 sits in a code symbol). `tests/test_own_cell.py` draws it, netlists it
 with the rc file above and requires SIGNOFF PASS. A configuration with no

@@ -16,6 +16,8 @@ gate on-resistance*.
 | tgate_s | `-wn 2 -wp 4 -l 0.5 -nf 2` |
 | tgate_m | `-wn 20 -wp 40 -l 0.7 -nf 4` |
 | tgate_l | `-wn 75 -wp 150 -l 0.5 -nf 15` (the input switch S1) |
+| mos_n_m_d | `-w 8 -l 1 -nf 4 -ends d` |
+| tgate_m_b | `-wn 20 -wp 40 -l 0.7 -nf 4 -ends b` |
 | mirror_inter_n/p_s | `-w 2 -l 1 -nf 2 -ratio 1` |
 | mirror_inter_n/p_m | `-w 8 -l 2 -nf 4 -ratio 2` |
 | mirror_inter_n/p_l | `-w 24 -l 4 -nf 6 -ratio 4` |
