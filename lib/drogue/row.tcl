@@ -79,7 +79,6 @@ namespace eval drogue {
         set end [rule licon.diff.enc1]
         set gap [rule licon.gate.space]
         set enc [rule met1.mcon.enc]
-        set enc1 [rule met1.mcon.enc1]
         set liext [rule li.licon.enc1]
         set m1space [rule met1.space]
         set via [rule via1.size]
@@ -323,10 +322,9 @@ namespace eval drogue {
     }
 
     # Gap between diffusion and a strap, and the strap's height.  The gap
-    # still leaves room for a poly contact inside the strap, clear of the
-    # diffusion and of the contact columns' li, although dummies are now
-    # contacted beside the gate bar, so that the pfet rows keep the size at
-    # which they were signed off.
+    # leaves room for a poly contact inside the strap, clear of the
+    # diffusion and of the contact columns' li.  No contact sits there any
+    # more, but the pfet rows keep the size at which they were signed off.
     proc strap_metrics {kind} {
         set enc1 [rule met1.mcon.enc1]
         set pcspace [expr {$kind eq "p" ? [rule pc.pdiff.space] : [rule pc.diff.space]}]
