@@ -50,7 +50,8 @@ is there. With `-dummies 0` it has neither frame nor port B.
 The dummies and the junction area that Magic gives them land on the net at
 the ends, which should be a rail or the less sensitive terminal. With an
 even finger count the other terminal sits only between fingers, in nf/2
-columns against nf/2 + 1, and so has the smaller junction. With an odd
+columns, while the end terminal has nf/2 + 1 and one more for each dummy,
+so the other terminal has the smaller junction. With an odd
 count one end is the source and the other the drain, whichever `-ends`
 names. Mirrors and diff pairs keep their common source at the ends.
 A name made by the generator ends in `_d` or `_b` when `-ends` is not the
