@@ -80,16 +80,16 @@ estimate: netlist
 	@for side in schematic estimate; do \
 	    option=; [ $$side = estimate ] && option="-D netlists=build/estimate/netlist"; \
 	    echo "estimate: benches on the $$side"; \
-	    signoff sim signoff/sha.toml $(ESTIMATE_BENCHES) --schematic $$option --out build/estimate/$$side \
+	    signoff sim signoff/sha.toml $(ESTIMATE_BENCHES) --schematic $$option --out build/estimate/run-$$side \
 	        >build/logs/estimate-$$side.out 2>&1; \
-	    test -s build/estimate/$$side/spec/values.csv || { tail -n 20 build/logs/estimate-$$side.out; exit 1; }; \
-	    signoff sim signoff/sha.toml tone --schematic --samples 0 $$option --out build/estimate/$$side-tone \
+	    test -s build/estimate/run-$$side/spec/values.csv || { tail -n 20 build/logs/estimate-$$side.out; exit 1; }; \
+	    signoff sim signoff/sha.toml tone --schematic --samples 0 $$option --out build/estimate/run-$$side-tone \
 	        >build/logs/estimate-$$side-tone.out 2>&1; \
-	    test -s build/estimate/$$side-tone/spec/values.csv || { tail -n 20 build/logs/estimate-$$side-tone.out; exit 1; }; \
+	    test -s build/estimate/run-$$side-tone/spec/values.csv || { tail -n 20 build/logs/estimate-$$side-tone.out; exit 1; }; \
 	done
 	python3 sizing/estimate_table.py --benches $(ESTIMATE_BENCHES) tone --unsampled tone \
-	    --schematic build/estimate/schematic/spec/values.csv build/estimate/schematic-tone/spec/values.csv \
-	    --estimate build/estimate/estimate/spec/values.csv build/estimate/estimate-tone/spec/values.csv \
+	    --schematic build/estimate/run-schematic/spec/values.csv build/estimate/run-schematic-tone/spec/values.csv \
+	    --estimate build/estimate/run-estimate/spec/values.csv build/estimate/run-estimate-tone/spec/values.csv \
 	    --title "make estimate at commit $$(git describe --always --dirty)" | tee build/estimate/table.md
 
 # reruns the ngspice sweeps, while make test reads the committed tables

@@ -147,8 +147,33 @@ def cell_name(kind, values):
     return "est_" + kind + "".join(f"_{key}{tag(number(values[key]))}" for key in sorted(values))
 
 
-def schematic_text(name, definition, values):
-    """A primitive's subcircuit with the instance's numbers put in, the reference for signoff's match."""
+def dummies(kind, numbers):
+    """The generators' default dummies, one at each end of every row with their gates on the rail.
+    signoff's match keeps them, because their gates are not on their diffusion's net."""
+    size = {key: number(value) for key, value in numbers.items()}
+    model = "sky130_fd_pr__{}fet_g5v0d10v5"
+    rows = []
+    if kind in ("mos_n", "mos_p"):
+        rows.append((kind[-1], size["w"] / size["nf"], int(size["nf"]), "S", "D", "B"))
+    elif kind == "tgate":
+        rows.append(("n", size["wn"] / size["nf"], int(size["nf"]), "A", "B", "VSS"))
+        rows.append(("p", size["wp"] / size["nf"], int(size["nf"]), "A", "B", "VDD"))
+    elif kind in ("diffpair_n", "diffpair_p"):
+        # common centroid in two rows, or one row when each half has a single finger pair
+        count = 2 if size["nf"] > 2 or size["wb"] > size["wa"] else 1
+        rows += [(kind[-1], size["wa"] / size["nf"], 2, "S", "S", "B")] * count
+    lines = []
+    for type_, finger, count, first, other, rail in rows:
+        ends = (first, first if count % 2 == 0 else other)
+        for net in ends:
+            lines.append(f"XD{len(lines) + 1} {net} {rail} {net} {rail} {model.format(type_)} "
+                         f"L={size['l']:g} W={finger:g} nf=1")
+    return lines
+
+
+def schematic_text(name, definition, values, kind=None):
+    """A primitive's subcircuit with the instance's numbers put in and its dummies, the reference for
+    signoff's match."""
     ports, defaults, body = definition
     numbers = {**defaults, **values}
 
@@ -164,6 +189,7 @@ def schematic_text(name, definition, values):
                 word = f"{key}={numbers[value.lower()]}"
             words.append(word)
         lines.append(" ".join(words))
+    lines += dummies(kind, numbers)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -467,7 +493,7 @@ def build():
     calls, schematics = {}, {}
     for name, (kind, values, definition) in found.items():
         calls[name] = generator_call(kind, values, name)
-        schematics[name] = schematic_text(name, definition, values)
+        schematics[name] = schematic_text(name, definition, values, kind)
     for cell in ARRAYS:
         size = array_size(texts[cell], cell)
         name = array_name(size)

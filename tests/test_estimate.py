@@ -117,7 +117,7 @@ class Substitution(unittest.TestCase):
             (name, (kind, values, definition)), = found.items()
             bad = name + "_bad"
             estimate.draw({bad: estimate.generator_call(kind, values, bad)}, work)
-            wrong = estimate.schematic_text(bad, definition, {**values, "wn": "6"})
+            wrong = estimate.schematic_text(bad, definition, {**values, "wn": "6"}, kind)
             with self.assertRaises(estimate.EstimateError):
                 estimate.extract({bad: wrong}, work)
         finally:
@@ -133,7 +133,7 @@ class OnePrimitive(unittest.TestCase):
         found = estimate.collect([SWITCH])
         (cls.name, (kind, values, definition)), = found.items()
         estimate.draw({cls.name: estimate.generator_call(kind, values, cls.name)}, cls.work)
-        cls.raw = estimate.extract({cls.name: estimate.schematic_text(cls.name, definition, values)},
+        cls.raw = estimate.extract({cls.name: estimate.schematic_text(cls.name, definition, values, kind)},
                                    cls.work)[cls.name]
         cls.merged = estimate.merged_text(cls.name, cls.raw)
         cls.netlist = estimate.estimate_netlist("tgate_s2", SWITCH, {cls.name: cls.merged})
