@@ -981,3 +981,152 @@ Nothing was run on extracted netlists.
      - None yet. Cheaper tone runs (fewer time points at the clock edges)
        are the next step.
      - CI wall time.
+
+Review of the extracted-device estimate and the re-tune
+-------------------------------------------------------
+
+Before the estimate was built, a reviewer who was given only the issue that
+asked for it and *drogue-cells architecture* hunted faults by hand and with
+small ngspice runs on the kit models, without the project's cells or Magic.
+Its findings are E1 to E12. Figures marked as the reviewer's come from
+those hand calculations and stand-in decks; the rest come from the runs
+named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - E1
+     - Nothing checks that the substituted netlist is the schematic at DC.
+       A primitive's substrate or n-well left open, or a port order
+       swapped, would hang the junctions on a floating node or float a
+       bulk, and the estimate would read wrong with no error.
+     - serious
+     - Extraction adds capacitance and junctions only, so the estimate's
+       operating point must equal the schematic's. ``tests/test_estimate.py``
+       compares twelve op-amp nodes and the output of the loop testbench
+       within 1 mV and the supply current within 0.1 % at tt, 27 C (0.5 %
+       at ss, 125 C, where the extracted junctions leak about 2 uA), and
+       every primitive is matched by signoff against its own schematic
+       before it is used.
+     - ``tests/test_estimate.py`` (OperatingPoint, Substitution).
+   * - E2
+     - Moving a dummy's gate to the rail does not remove Magic's doubled
+       area, which follows drain and source on one net. The reviewer put
+       tgate_l's lumped 12.625 um2 at 15.4 fF (ff) to 20.3 fF (ss), and
+       warned that a flat extraction of a whole cell might lump a node's
+       entire diffusion on one dummy. A dummy whose diffusion sat on a
+       rail next to a high-impedance node would leak 0.85 nA at ff, 125 C
+       (1.6 mV per 100 ns on Cs').
+     - serious
+     - Confirmed: with the gate on the rail Magic gives the first dummy on
+       a node that node's whole diffusion, with the same figures as before
+       (``tests/test_dummies.py``). The estimate keeps the over-count, so
+       its figures carry it. No dummy diffusion is put on a rail; the end
+       columns stay on the row's own terminal. The flat case is judged
+       when the first cell is extracted whole.
+     - ``tests/test_dummies.py``; the first whole-cell extraction.
+   * - E3
+     - A replica of the sink alone does not cancel the output common-mode
+       offset, because the sinks carry the PMOS source current less half
+       the tail current, with the mirror errors of both. The reviewer's
+       stand-in branch left 15 to 30 mV with a sink-only replica, and a
+       CMFB switch injects -2.7 to +7.6 mV on 53 fF across the vertices.
+     - serious
+     - The replica copies the whole folded branch; see B15.
+     - settling_cm_offset at every vertex.
+   * - E4
+     - Widening S2 and SM buys almost nothing for snr: SM's noise on the
+       1 pF load is about kT Cx / (CL (Cx + CL)), 19 to 24 % of the
+       66 dB budget, nearly independent of Cs and of SM's width, while
+       doubling both switches costs about 0.95 ns of settling. From the
+       plan's figures 19 units give about 65.9 dB and 20 to 22 are
+       needed.
+     - risk
+     - The Cs choice of X2.
+     - snr.
+   * - E5
+     - The booster's unity-gain frequency must sit in a window of two
+       sides, 1.05 times the main loop's bandwidth and 0.9 of its
+       non-dominant pole, so an estimate that over-counts the booster
+       output is as unsafe as one that under-counts it. Swapping D and S
+       of boost_p's cascodes moves the end diffusion onto the booster
+       output, which lowers that booster's bandwidth ratio.
+     - risk
+     - Both bounds are pass lines of the estimate table.
+     - pm_boost_*_bandwidth and pm_boost_*_pole on the estimate.
+   * - E6
+     - A flat 2 fF per inner net sits on exactly the nets that set the
+       margins (folding nodes, cascode sources, FA and FB, booster
+       outputs), which will run between rings and may reach 3 to 10 fF,
+       and leaves out coupling between the halves and the extraction's
+       high and low capacitance corners.
+     - risk
+     - Stated as the estimate's allowance; the extracted cells of the
+       layout steps replace it net by net, and their figures are put
+       beside the estimate's.
+     - The table of the second op-amp layout step.
+   * - E7
+     - The last crossing of 1 V/4096 can jump by half a ringing period
+       with small changes, so a 1 ns pass line is not a stable margin.
+     - risk
+     - None here; the estimate's settling figures vary smoothly over the
+       12 vertices.
+     - settling and settling_hold_step.
+   * - E8
+     - The current pass line reads tone.idd_ma, which the estimate's
+       benches did not hold, and a larger Cs raises the cold tracking
+       distortion.
+     - risk
+     - ``make estimate`` runs the tone bench at the three corners without
+       mismatch samples, with its cold and start-up variants, on both
+       netlists.
+     - current, thd_cold and thd_start in the estimate table.
+   * - E9
+     - Per-finger netlists cost about ten times the schematic's run time.
+     - risk
+     - The estimate merges parallel fingers and is shown equal to the
+       per-finger netlist on one switch (on current and off capacitance
+       within 0.1 %). ``make estimate`` is not part of CI.
+     - ``tests/test_estimate.py`` (OnePrimitive).
+   * - E10
+     - A common-centroid row with drains at its ends would give one half
+       two end strips and the lump.
+     - risk
+     - Mirrors and diff pairs keep their common source at the ends and
+       take no ``-ends`` option.
+     - ``tests/test_generators.py``.
+   * - E11
+     - A zero-volt source on a drain reads the whole drain current, with
+       junction and impact-ionisation currents, not the device's [id].
+     - minor
+     - Measured: the shares move by at most 3.3e-4 (boost_n at ff, -40 C,
+       3.6 V, where that device's isub is 5.4 nA). Every other figure of
+       the bench is unchanged.
+     - ``tests/test_boost_sense.py``.
+   * - E12
+     - signoff extracts at nominal capacitance, whereas ss takes "high"
+       and ff "low".
+     - minor
+     - None in the estimate; stated beside its table.
+     - The extracted cells' runs, which use the corners' extraction.
+   * - E13
+     - Found while building. The extracted Cs array (30 units of 7.9 um in
+       5 rows of 6, the two sides interleaved) couples the two sides'
+       plates: 105 fF from TOP1 to TOP2, which lies across the op-amp
+       inputs, and 105 fF from BOT1 to BOT2, across the outputs in hold,
+       beside 22 to 49 fF from each plate to the dummy ring. In the
+       differential loop each counts twice. On the estimate the feedback
+       factor at 1 kHz falls from 0.671 to 0.598 and the main loop's
+       crossover from 370 MHz to 188 MHz at ss, -40 C, 3.0 V (``make
+       estimate`` at commit 5220da7).
+     - risk
+     - None yet: every pass line is met with it. The array's layout step
+       compares interleaved sides with a grounded shield between units
+       of opposite sides and with one array per side.
+     - pm, pm_sample and settling on the estimate and after extraction.

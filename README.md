@@ -596,6 +596,102 @@ The figures come from `signoff sim signoff/sha.toml noise_ac --schematic
 --samples 0` at commit 2edd700. One noise run at ss took 351 s with one
 ngspice thread.
 
+## Extracted-device estimate
+
+The schematic netlists carry no junctions and no wiring, so the op-amp is
+judged once more before it is drawn. `make estimate` collects every
+primitive instance of ota_fcgb, its bias and boosters, the open views,
+cmfb_sc and the four switches, draws each one with its generator at the
+schematic's sizes and extracts it with `signoff extract`, which matches it
+against a schematic of the same call with the generator's dummies. The Cs
+array mimarray_cs is drawn whole, with both sides' units in the squarest
+array and its dummy ring. `sizing/estimate.py` merges parallel fingers (the
+same gate, bulk, length and finger width and the same pair of diffusion
+nets), keeps every dummy as extracted, and writes copies of the cell
+netlists and testbench decks to `build/estimate/netlist` in which each
+primitive instance points at its extraction. `signoff/sha.toml` reads its
+netlists through the variable `netlists`, so the same configuration runs
+the loop, loop_sample, boost_loop, hold_step, cm_start and step benches and
+the tone bench (without mismatch samples) on both sets, and
+`sizing/estimate_table.py` prints the worst value of every row of those
+benches against its limit and the pass line of the re-tune.
+
+The wiring allowance is added as capacitance to ground on top of each
+primitive's own extracted wiring:
+
+| Net class | Allowance |
+|---|---|
+| every net inside the op-amp, bias, boosters, CMFB and sha_2ch that is not a port | 2 fF |
+| summing nodes, op-amp outputs, Cs bottom plates, CMC and OUT | 20 fF |
+| each clock line | 50 fF |
+
+The estimate leaves out coupling between nets of different primitives, the
+routing between device rings beyond the allowance and the extraction's
+high and low capacitance corners (signoff extracts at nominal). It keeps
+Magic's over-count of a dummy's diffusion (section Primitives). Its
+operating point equals the schematic's (`tests/test_estimate.py` compares
+the op-amp's nodes within 1 mV), and the merged netlist of one switch
+draws the same on current and off capacitance as the per-finger netlist
+within 0.1 %.
+
+`make estimate` at commit 5220da7 gave the table below; a row's worst value is
+taken over the three corners and the four vertices of 3.0 to 3.6 V and -40
+to 125 C, and over 40 mismatch samples for the _mc rows.
+
+| Row | Limit | Pass line | Schematic | Estimate | Estimate at |
+|---|---|---|---|---|---|
+| pm_sample | >= 60 deg | >= 63 deg | 72.7 | 64.28 | ff hold=0 temp=-40 vdd=3.0 |
+| pm_boost_n | >= 45 deg | >= 50 deg | 76.83 | 73.32 | ss temp=125 vdd=3.6 |
+| pm_boost_n_cm | >= 60 deg | the limit | 90.07 | 95.77 | ff temp=-40 vdd=3.0 |
+| pm_boost_n_bandwidth | >= 1 | >= 1.05 | 1.076 | 1.279 | ss temp=-40 vdd=3.0 |
+| pm_boost_n_pole | <= 1 | <= 0.9 | 0.41 | 0.6367 | ss temp=-40 vdd=3.0 |
+| pm_boost_n_sense | >= 0.2 | the limit | 0.4167 | 0.4162 | ss temp=125 vdd=3.0 |
+| pm_boost_n_sense_mc | >= 0.2 | the limit | 0.3343 | 0.2864 | tt sample 14 |
+| pm_boost_n_sense_mc_worst | >= 0.2 | the limit | 0.3074 | 0.2973 | ff temp=-40 vdd=3.6 sample 14 |
+| pm_boost_p | >= 45 deg | >= 50 deg | 61.94 | 51.35 | ss temp=-40 vdd=3.0 |
+| pm_boost_p_cm | >= 60 deg | the limit | 94.84 | 95.55 | tt temp=-40 vdd=3.6 |
+| pm_boost_p_bandwidth | >= 1 | >= 1.05 | 1.141 | 1.494 | ss temp=-40 vdd=3.0 |
+| pm_boost_p_pole | <= 1 | <= 0.9 | 0.4346 | 0.7437 | ss temp=-40 vdd=3.0 |
+| pm_boost_p_sense | >= 0.2 | the limit | 0.4638 | 0.4652 | ss temp=-40 vdd=3.6 |
+| pm_boost_p_sense_mc | >= 0.2 | the limit | 0.2728 | 0.3341 | tt sample 18 |
+| pm_boost_p_sense_mc_worst | >= 0.2 | the limit | 0.2252 | 0.3101 | ff temp=-40 vdd=3.6 sample 14 |
+| settling_hold_step | <= 15 ns | <= 14 ns | 12.77 | 12.32 | ss temp=-40 vdd=3.0 |
+| settling_cm_start | <= 1 mV | the limit | 0.03951 | 0.06609 | ff temp=125 vdd=3.0 |
+| settling_cm_offset | >= -1 and <= 1 mV | the limit | -10.85 | -20.3 | ss temp=125 vdd=3.6 |
+| thd_cold | <= -70 dB | the limit | -83.24 | -81.85 | ss temp=-40 vdd=3.0 |
+| thd_start | <= -70 dB | the limit | -93.23 | -92.9 | ss start=1 |
+| dc_gain | >= 70 dB | the limit | 91.32 | 91.2 | ff temp=125 vdd=3.0 |
+| pm | >= 60 deg | >= 63 deg | 76.87 | 70.76 | ss temp=-40 vdd=3.0 |
+| settling | <= 15 ns | <= 14 ns | 13.04 | 12.02 | ff temp=125 vdd=3.0 |
+| thd | <= -70 dB | the limit | -93.23 | -92.9 | ss |
+| spur | <= -60 dBc | the limit | -101.7 | -102.4 | ss |
+| current | <= 3 mA | <= 2.85 mA | 2.713 | 2.741 | ff |
+| pm_cm | >= 60 deg | the limit | 94.98 | 91.33 | ff |
+
+Every row meets its pass line on the estimate except settling_cm_offset,
+which the estimate moves from -10.85 mV to -20.3 mV (see the replica of the
+sink branch in section Op-amp). The design review's hand-made estimate
+(*drogue-cells design review*, section Review of the layout plan, L6) read
+pm_sample 59.87 deg, pm_boost_n_bandwidth 0.956, pm_boost_p 47.55 deg and
+settling 15.80 ns at ss and ff. That copy tied the dummies' gates to their
+signal nets and was not built by the generators as now drawn; the
+difference was not traced further, and the extracted cells of the layout
+steps will decide between them.
+
+| Step | Commit | What changed | pm | pm_sample | pm_boost_p | settling_hold_step | settling |
+|---|---|---|---|---|---|---|---|
+| schematic | 5220da7 | none | 76.87 | 72.70 | 61.94 | 12.77 | 13.04 |
+| first estimate | 0591257 | the library as landed, booster rows not yet readable | 70.64 | 64.48 | not read | 12.43 | 11.82 |
+| dummy gates on the rails, sense shares through ports | 5220da7 | section Primitives; section Op-amp | 70.76 | 64.28 | 51.35 | 12.32 | 12.02 |
+
+No device was resized in these steps, because no binding pass line was
+missed. The estimate settles faster than the schematic although it is
+loaded more: its phase margin falls from 77 deg to 71 deg, which brings the
+step closer to critical damping, and both boosters' unity-gain frequencies
+rise against the main loop's, whose crossover falls with the added load.
+One `make estimate` took 23 minutes of wall time and 109 minutes of CPU on
+this machine's 8 cores while other runs shared them. It is not part of CI.
+
 ## Run time
 
 The times are those of one ngspice thread on this machine, with the deck
@@ -637,6 +733,7 @@ about 47 min for.
 | `make test` | the unit tests, the guard-ring check on every primitive, the ring cells' own net check and `signoff run` on each configuration; this is what CI runs |
 | `make check-rings CELL=name` | the guard-ring enclosure check on one built layout |
 | `make sizing` | reruns the device sweeps and the budget |
+| `make estimate` | the extracted-device estimate of the op-amp and its benches beside the schematic, into `build/estimate/table.md` |
 | `make ota-schematics` | rewrites the OTA schematics from their sizes |
 | `make clock-schematics` | rewrites clkgen_nol and its testbench from their sizes |
 | `make sha-schematics` | rewrites sha_2ch and sha_bias from their sizes |
