@@ -1038,7 +1038,8 @@ named in the row.
        stand-in branch left 15 to 30 mV with a sink-only replica, and a
        CMFB switch injects -2.7 to +7.6 mV on 53 fF across the vertices.
      - serious
-     - The replica copies the whole folded branch; see B15.
+     - The replica of B15 must copy the whole folded branch, not the sink
+       alone. It is not in the tree yet, and the row stays listed.
      - settling_cm_offset at every vertex.
    * - E4
      - Widening S2 and SM buys almost nothing for snr: SM's noise on the
@@ -1048,7 +1049,7 @@ named in the row.
        plan's figures 19 units give about 65.9 dB and 20 to 22 are
        needed.
      - risk
-     - The Cs choice of X2.
+     - The Cs choice of X2, which is not made in the tree yet.
      - snr.
    * - E5
      - The booster's unity-gain frequency must sit in a window of two

@@ -669,8 +669,9 @@ to 125 C, and over 40 mismatch samples for the _mc rows.
 | pm_cm | >= 60 deg | the limit | 94.98 | 91.33 | ff |
 
 Every row meets its pass line on the estimate except settling_cm_offset,
-which the estimate moves from -10.85 mV to -20.3 mV (see the replica of the
-sink branch in section Op-amp). The design review's hand-made estimate
+which the estimate moves from -10.85 mV to -20.3 mV. The replica of the
+sink branch that should close it (*drogue-cells design review*, B15 and E3)
+is not in the tree yet. The design review's hand-made estimate
 (*drogue-cells design review*, section Review of the layout plan, L6) read
 pm_sample 59.87 deg, pm_boost_n_bandwidth 0.956, pm_boost_p 47.55 deg and
 settling 15.80 ns at ss and ff. That copy tied the dummies' gates to their
