@@ -53,7 +53,9 @@ MIM_EDGE = 0.15
 MET3_ENCLOSURE = 0.14
 MET3_AREA = 12.37e-18
 MET3_PERIMETER = 40.99e-18
-UNITS = range(8, 17)
+UNITS = range(8, 25)
+# Cs as chosen on the noise bench, whose thermal total lies below the terms here (README, section Noise)
+CHOSEN_UNITS = 15
 # cmfb_sc as drawn
 CMFB = json.loads(DRAWN.read_text())["cmfb_sc"]
 CC = CMFB["cc"]["units"] * MIM_DENSITY * (CMFB["cc"]["unit"] + MIM_EDGE) ** 2
@@ -260,6 +262,37 @@ def hold_ota_noise(excess, load, beta, temperature):
     return 2 * BOLTZMANN * temperature * excess / (beta * load)
 
 
+def hold_switch_noise(nodes, gm, beta, resistances, temperature):
+    """Differential output noise of S2 and SM in hold, V^2 each. Half circuit: the op-amp output, the bottom
+    plate and OUT with their capacitances in nodes, S2 and SM between them, and the op-amp as gm sensing
+    beta times the bottom plate. The covariance comes from the Lyapunov equation of that network."""
+    values = (*nodes, *resistances, temperature)
+    if (len(nodes) != 3 or len(resistances) != 2 or not math.isfinite(gm)
+            or not all(math.isfinite(value) and value > 0 for value in values)):
+        raise BudgetError(f"hold switch noise: garbled network {nodes}, gm {gm}, {resistances}, {temperature} K")
+    if not 0 < beta <= 1:
+        raise BudgetError(f"hold switch noise: beta {beta} outside 0 to 1")
+    feedback, merge = (1 / resistance for resistance in resistances)
+    conductance = np.array([[feedback + merge, gm * beta - feedback, -merge],
+                            [-feedback, feedback, 0.0],
+                            [-merge, 0.0, merge]])
+    inverse = np.diag([1 / value for value in nodes])
+    system = -inverse @ conductance
+    poles = np.linalg.eigvals(system)
+    if np.any(poles.real >= -1e-9 * np.max(np.abs(poles))):
+        raise BudgetError("hold switch noise: the hold loop is not stable")
+    size = len(nodes)
+    lyapunov = np.kron(np.eye(size), system) + np.kron(system, np.eye(size))
+    terms = {}
+    for name, branch, conductance_of in (("S2", (1.0, -1.0, 0.0), feedback), ("SM", (1.0, 0.0, -1.0), merge)):
+        source = inverse @ np.array(branch)
+        # a one-sided 4kT/R of current noise is an intensity of 2kT/R
+        drive = np.outer(source, source) * 2 * BOLTZMANN * temperature * conductance_of
+        covariance = np.linalg.solve(lyapunov, -drive.reshape(-1)).reshape(size, size)
+        terms[name] = 2 * covariance[2, 2]
+    return terms
+
+
 def snr(noise):
     return 10 * math.log10(SIGNAL_POWER / noise)
 
@@ -372,8 +405,21 @@ def capacitances(design, points):
     sample = (design.cs + cin + CC + ota_output + JUNCTION * (switch_width("S2") + switch_width("SM"))
               + switch_channel("S1e") + OUTPUT_WIRING)
     merge = (LOAD + JUNCTION * 2 * switch_width("SM")) * switch_resistance("SM")
+
+    # the same load split over the op-amp output, the bottom plate and OUT, a closed switch half on each side
+    def closed_side(name):
+        return JUNCTION * switch_width(name) + switch_channel(name) / 2
+
+    nodes = (
+        sum(load[name] for name in ("CMFB Cc and one Cs' bank, its switch closed", "CMFB switch of the other bank, off",
+                                    "S1e off, output side", "OTA output (cascode drains)", "output wiring (estimate)"))
+        + closed_side("S2") + closed_side("SM"),
+        load["feedback network (1 - beta) Cs"] + load["S1 off, bottom-plate side"]
+        + load["Cs bottom plate to substrate"] + closed_side("S2"),
+        load["next-stage load"] + load["SM of the other channel, off"] + closed_side("SM"),
+    )
     return {"items": load, "total": sum(load.values()), "cin": cin, "beta": beta, "fold": fold,
-            "sample": sample, "merge_tau": merge, "series": (1 - beta) * design.cs}
+            "sample": sample, "merge_tau": merge, "series": (1 - beta) * design.cs, "nodes": nodes}
 
 
 def phase_margin(design, points, caps):
@@ -397,6 +443,10 @@ def noise_budget(design, points, caps, temperature):
         "OTA, sampled on the top plate": sampled_ota_noise(excess, caps["sample"], caps["beta"], temperature),
         "OTA, hold phase": hold_ota_noise(excess, caps["total"], caps["beta"], temperature),
     }
+    switches = hold_switch_noise(caps["nodes"], points["input_pair"]["gm"], caps["beta"],
+                                 (switch_resistance("S2"), switch_resistance("SM")), temperature)
+    terms["S2 in hold"] = switches["S2"]
+    terms["SM in hold"] = switches["SM"]
     total = sum(terms.values())
     return {"terms": terms, "total": total, "snr": snr(total), "excess": excess}
 
@@ -477,10 +527,12 @@ def unboosted_gain(points):
     return 20 * math.log10(points["input_pair"]["gm"] * up * down / (up + down))
 
 
-def pick_input(options):
-    # least tail current, then the better snr at 125 C for the same current
+def pick_input(options, clock):
+    # one that closes the rows, then the least tail current, then the better snr at 125 C
     def cost(gm_id):
-        return round(options[gm_id].tail * 1e6), -options[gm_id].corners[SIZING_CORNER]["noise"]["snr"]
+        design = options[gm_id]
+        closes = all(ok for _, ok in rows(design, clock).values())
+        return not closes, round(design.tail * 1e6), -design.corners[SIZING_CORNER]["noise"]["snr"]
 
     return min(options, key=cost)
 
@@ -508,13 +560,22 @@ def pick_cs(designs, clock):
     return max(passing, key=lambda units: designs[units].corners["ss_125"]["noise"]["snr"]), False
 
 
-def scan(tables):
+def take_chosen(designs, clock, units=CHOSEN_UNITS):
+    if units not in designs:
+        raise BudgetError(f"the chosen Cs of {units} units is outside the scan")
+    failed = [row for row, (_, ok) in rows(designs[units], clock).items() if not ok]
+    if failed:
+        raise BudgetError(f"the chosen Cs of {units} units misses {', '.join(failed)}")
+    return units
+
+
+def scan(tables, clock):
     designs = {}
     for units in UNITS:
         options = {}
         for gm_id in INPUT_GM_ID:
             options[gm_id] = derive(units, gm_id, tables)
-        designs[units] = options[pick_input(options)]
+        designs[units] = options[pick_input(options, clock)]
     return designs
 
 
@@ -548,7 +609,7 @@ def sizes(design):
     }
 
 
-def summary(designs, chosen, met, gate):
+def summary(designs, chosen, own, met, gate):
     design = designs[chosen]
     result = design.corners[SIZING_CORNER]
     slowest = worst(design.corners, "total")
@@ -564,7 +625,8 @@ def summary(designs, chosen, met, gate):
         f"({'pass' if verdicts['settling'][1] else 'FAIL'}), phase margin {verdicts['phase'][0]:.1f} deg "
         f"({'pass' if verdicts['phase'][1] else 'FAIL'})",
         f"budget: SNR {design.corners['tt_27']['noise']['snr']:.2f} dB at 27 C, {result['noise']['snr']:.2f} dB "
-        f"at 125 C ({'meets' if met else 'misses'} 66 dB)",
+        f"at 125 C ({'meets' if result['noise']['snr'] >= SNR_ROW else 'misses'} 66 dB); these terms "
+        f"{'first meet it at ' + str(own) if met else 'meet it at no Cs up to ' + str(max(designs))} units",
         f"budget: clock {gate['clock'] * 1e3:.3f} mA, cell {current['total'] * 1e3:.2f} mA "
         f"({'pass' if verdicts['current'][1] else 'FAIL'})",
     ]
@@ -583,14 +645,15 @@ def main(argv):
     try:
         tables, charges = read_data(arguments.data)
         gate = gate_charge(charges)
-        designs = scan(tables)
-        chosen, met = pick_cs(designs, gate["clock"])
+        designs = scan(tables, gate["clock"])
+        own, met = pick_cs(designs, gate["clock"])
+        chosen = take_chosen(designs, gate["clock"])
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    Path(arguments.doc).write_text(render(designs, chosen, met, gate))
+    Path(arguments.doc).write_text(render(designs, chosen, own, met, gate))
     Path(arguments.sizes).write_text(json.dumps(sizes(designs[chosen]), indent=2) + "\n")
-    print(summary(designs, chosen, met, gate))
+    print(summary(designs, chosen, own, met, gate))
     return 0
 
 

@@ -11,7 +11,14 @@ ROLE_NAMES = {
 }
 
 
-def render(designs, chosen, met, gate):
+def span(units):
+    units = sorted(units)
+    if len(units) > 2 and units == list(range(units[0], units[-1] + 1)):
+        return f"{units[0]} to {units[-1]}"
+    return ", ".join(str(number) for number in units[:-1]) + (" and " if len(units) > 1 else "") + str(units[-1])
+
+
+def render(designs, chosen, own, met, gate):
     design = designs[chosen]
     worst_result = design.corners[SIZING_CORNER]
     caps = worst_result["caps"]
@@ -24,9 +31,10 @@ def render(designs, chosen, met, gate):
         "# Sizing of the SHA",
         "",
         "Each channel of the SHA samples its input on Cs and holds it by flipping Cs around the folded-cascode "
-        "OTA ota_fcgb. This budget sets the OTA's currents, the sizes of its six core devices and Cs, so that "
-        f"the hold step settles to 1/{round(1 / ERROR)} within {SETTLE_LIMIT * 1e9:g} ns, the SNR at 125 C "
-        f"reaches {SNR_ROW:g} dB and the cell draws no more than {CURRENT_ROW * 1e3:g} mA. Devices are sized at "
+        "OTA ota_fcgb. This budget sets the OTA's currents and the sizes of its six core devices, so that "
+        f"the hold step settles to 1/{round(1 / ERROR)} within {SETTLE_LIMIT * 1e9:g} ns and the cell draws no "
+        f"more than {CURRENT_ROW * 1e3:g} mA, and estimates the noise for each Cs against the {SNR_ROW:g} dB "
+        "SNR at 125 C. Devices are sized at "
         f"{CORNER_NAMES[SIZING_CORNER]}, where gm/Id is lowest. Figures marked *estimate* are allowances until "
         "layout exists.",
         "",
@@ -136,13 +144,25 @@ def render(designs, chosen, met, gate):
         "",
         "## Noise and Cs",
         "",
-        "Three terms are summed at the differential output: 2kT/Cs from the switches, the OTA noise "
+        "Five terms are summed at the differential output: 2kT/Cs from the switches, the OTA noise "
         "sampled on the top plate while S1e holds the OTA in unity gain, 2kT gamma_eff/C_sample times "
-        "1/beta^2, and the hold-phase OTA noise, 2kT gamma_eff/(beta C_load). gamma_eff sums gamma gm of the "
+        "1/beta^2, the hold-phase OTA noise, 2kT gamma_eff/(beta C_load), and the thermal noise of S2 and SM "
+        "in hold. gamma_eff sums gamma gm of the "
         "input device, the PMOS source and the NMOS sink over gm of the input device, with gamma taken from "
         "the kit's drain noise in the tables. The signal is a 1 Vpp differential sine. Flicker noise is "
         f"left out. The input device's 1/f corner is {worst_result['points']['input_pair']['flicker_mhz']:.1f} MHz "
         "at 125 C, and the top-plate storage removes the part below a few MHz.",
+        "",
+        "The hold switches are taken in a half circuit of three nodes, the OTA output, the bottom plate "
+        "and OUT, which carry the load itemised above. S2 joins the first two and SM the first and "
+        "the last, each at its resistance in the switch table, and the OTA is a transconductance gm that senses "
+        "beta times the bottom plate through the feedback network, (1 - beta) Cs. The output variance "
+        "of each switch's 4kT/R follows from the network's Lyapunov equation. Within the loop's bandwidth the "
+        "OTA holds the bottom plate, so the noise of S2 appears whole on the OTA output and reaches OUT "
+        "through SM. The noise of SM alone would be kT/C_L per side with the OTA output held, and "
+        "kT C_x/(C_L (C_x + C_L)) with it free, where C_x is the rest of the load. A wider SM therefore moves "
+        "noise from its own term into that of S2, and only a wider S2 lowers the sum. The resistances are "
+        "the worst, at -40 C, so the terms are an upper bound at 125 C.",
         "",
         "| Units | Cs (fF) | Input gm/Id | Tail (mA) | beta | Settling (ns) | SNR 27 C (dB) | SNR 125 C (dB) |",
         "|---|---|---|---|---|---|---|---|",
@@ -154,8 +174,8 @@ def render(designs, chosen, met, gate):
                      f"{candidate.corners['tt_27']['noise']['snr']:.3f} | {result['noise']['snr']:.3f} |")
     lines += [
         "",
-        f"For each Cs the input pair's gm/Id is the one that needs the least tail current, and among equal "
-        f"currents the one with the lower noise. The terms at Cs = {design.cs * 1e15:.0f} fF are:",
+        f"For each Cs the input pair's gm/Id is the one that closes the binding rows with the least tail current, "
+        f"and among equal currents the one with the lower noise. The terms at Cs = {design.cs * 1e15:.0f} fF are:",
         "",
         "| Term | 27 C (V^2) | 125 C (V^2) |",
         "|---|---|---|",
@@ -172,21 +192,30 @@ def render(designs, chosen, met, gate):
         closing = ("Every Cs in the scan closes the settling, phase-margin, sampling and current rows, because the "
                    "rise of beta offsets the growth of (1 - beta) Cs in the load.")
     else:
-        closing = f"Only {', '.join(str(units) for units in closed)} units close the binding rows."
+        names = {"settling": "settling", "phase": "phase-margin", "tracking": "sampling", "current": "current"}
+        missed = {}
+        for units, candidate in designs.items():
+            if units not in closed:
+                failed = tuple(names[row] for row, (_, ok) in rows(candidate, clock).items() if not ok)
+                missed.setdefault(failed, []).append(units)
+        parts = [f"{span(group)} units miss the {' and '.join(failed)} row{'s' if len(failed) > 1 else ''}"
+                 for failed, group in missed.items()]
+        closing = (f"Cs of {span(closed)} units closes the settling, phase-margin, sampling and current rows, "
+                   f"and {' and '.join(parts)}.")
+    own_snr = designs[own].corners[SIZING_CORNER]["noise"]["snr"]
     if met:
-        lines.append(
-            f"The design takes Cs = {design.units} units of {UNIT} um ({design.cs * 1e15:.0f} fF per side), "
-            f"the smallest whole number of units that meets the 66 dB snr row at 125 C ({hot['snr']:.2f} dB). "
-            f"The {min(designs)} units of *drogue-cells architecture* give "
-            f"{plan.corners[SIZING_CORNER]['noise']['snr']:.2f} dB. "
-            f"{closing} The margin on the snr row is "
-            f"{hot['snr'] - SNR_ROW:.2f} dB before flicker noise. mimarray_l holds {min(designs)} units per side, "
-            "so this Cs needs a larger array.")
+        own_text = f"These terms first meet the 66 dB snr row at 125 C at {own} units ({own_snr:.2f} dB)."
     else:
-        lines.append(
-            f"No Cs up to {max(designs)} units meets the 66 dB snr row at 125 C. The design takes {design.units} "
-            f"units ({design.cs * 1e15:.0f} fF per side), the best figure ({hot['snr']:.2f} dB) that keeps the "
-            "binding rows, and the snr row stays listed.")
+        own_text = (f"These terms meet the 66 dB snr row at 125 C at no Cs up to {max(designs)} units "
+                    f"({own_snr:.2f} dB at {own} units).")
+    lines.append(
+        f"The design takes Cs = {design.units} units of {UNIT} um ({design.cs * 1e15:.0f} fF per side), "
+        f"for which the terms give {hot['snr']:.2f} dB at 125 C. Cs is chosen on the noise bench (README, "
+        "section Noise), whose thermal total lies below these terms, because the op-amp's output resistance "
+        "is part of the sampling network and the switch resistances here are the worst, at -40 C. "
+        f"{own_text} The {min(designs)} units of *drogue-cells architecture* give "
+        f"{plan.corners[SIZING_CORNER]['noise']['snr']:.2f} dB. {closing} mimarray_l holds {min(designs)} units "
+        "per side, so this Cs needs a larger array.")
     lines += [
         "",
         "## Switch gate load and clock current",

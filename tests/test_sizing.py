@@ -86,9 +86,71 @@ class Noise(unittest.TestCase):
         hand = 2 * BOLTZMANN * 300 * 2.0 / (0.8 * 2e-12)
         self.assertAlmostEqual(budget.hold_ota_noise(2.0, 2e-12, 0.8, 300), hand, delta=hand * 1e-9)
 
+    def test_hold_switches_in_the_total(self):
+        tables, _ = budget.read_data(DATA)
+        result = budget.derive(15, 12.0, tables).corners["ss_125"]
+        noise = result["noise"]
+        self.assertGreater(noise["terms"]["S2 in hold"], 0)
+        self.assertGreater(noise["terms"]["SM in hold"], 0)
+        self.assertAlmostEqual(noise["total"], sum(noise["terms"].values()), delta=1e-20)
+        self.assertAlmostEqual(sum(result["caps"]["nodes"]), result["caps"]["total"], delta=1e-20)
+
     def test_snr_of_the_plan(self):
         # 3.6e-8 V^2 against a 1 Vpp differential sine
         self.assertAlmostEqual(budget.snr(3.6e-8), 65.4, delta=0.05)
+
+
+class HoldSwitches(unittest.TestCase):
+    # op-amp output, bottom plate and OUT per side
+    NODES = (0.40e-12, 0.45e-12, 1.10e-12)
+    TEMPERATURE = 398.15
+
+    def test_merge_switch_against_the_hand_figure(self):
+        # S2 shorted: the op-amp output and the bottom plate are one node of 0.85 pF that the loop ties to
+        # ground through 1/(gm beta), so SM into 1.1 pF gives kT (Cx/CL + G Rm)/(Cx + CL + G CL Rm) per side;
+        # G = 2.064 mS, G Rm = 1.032: kT 1.8047/3.0852 pF, 6.431e-9 V^2 for both sides at 398.15 K
+        gm, beta, merge = 2.4e-3, 0.86, 500.0
+        terms = budget.hold_switch_noise(self.NODES, gm, beta, (0.01, merge), self.TEMPERATURE)
+        cx, cl, loop = self.NODES[0] + self.NODES[1], self.NODES[2], gm * beta
+        hand = 2 * BOLTZMANN * self.TEMPERATURE * (cx / cl + loop * merge) / (cx + cl + loop * cl * merge)
+        self.assertAlmostEqual(hand / 6.431e-9, 1, delta=1e-3)
+        self.assertAlmostEqual(terms["SM"] / hand, 1, delta=1e-3)
+        self.assertLess(terms["S2"], 1e-3 * hand)
+
+    def test_both_switches_with_the_loop_open(self):
+        # gm near 0: a passive network that holds no net charge, so kT Cx/(CL (Cx + CL)) per side for both
+        terms = budget.hold_switch_noise(self.NODES, 1e-9, 0.86, (400.0, 300.0), self.TEMPERATURE)
+        cx, cl = self.NODES[0] + self.NODES[1], self.NODES[2]
+        hand = 2 * BOLTZMANN * self.TEMPERATURE * cx / (cl * (cx + cl))
+        self.assertAlmostEqual((terms["S2"] + terms["SM"]) / hand, 1, delta=1e-3)
+
+    def test_wider_merge_switch_moves_noise_to_s2(self):
+        wide = budget.hold_switch_noise(self.NODES, 2.4e-3, 0.86, (400.0, 100.0), self.TEMPERATURE)
+        narrow = budget.hold_switch_noise(self.NODES, 2.4e-3, 0.86, (400.0, 400.0), self.TEMPERATURE)
+        self.assertLess(wide["SM"], narrow["SM"])
+        self.assertGreater(wide["S2"], narrow["S2"])
+        self.assertAlmostEqual(sum(wide.values()) / sum(narrow.values()), 1, delta=0.05)
+
+    def test_beta_just_past_one_fails(self):
+        budget.hold_switch_noise(self.NODES, 2.4e-3, 1.0, (400.0, 300.0), self.TEMPERATURE)
+        with self.assertRaisesRegex(budget.BudgetError, "beta"):
+            budget.hold_switch_noise(self.NODES, 2.4e-3, 1.0001, (400.0, 300.0), self.TEMPERATURE)
+
+    def test_garbled_network_fails(self):
+        cases = {
+            "no load": ((0.40e-12, 0.45e-12, 0.0), 2.4e-3, (400.0, 300.0)),
+            "two nodes": ((0.40e-12, 0.45e-12), 2.4e-3, (400.0, 300.0)),
+            "negative resistance": (self.NODES, 2.4e-3, (400.0, -300.0)),
+            "not a number": (self.NODES, math.nan, (400.0, 300.0)),
+        }
+        for case, (nodes, gm, resistances) in cases.items():
+            with self.subTest(case=case), self.assertRaisesRegex(budget.BudgetError, "garbled"):
+                budget.hold_switch_noise(nodes, gm, 0.86, resistances, self.TEMPERATURE)
+
+    def test_positive_feedback_fails(self):
+        for gm in (-2.4e-3, 0.0):
+            with self.subTest(gm=gm), self.assertRaisesRegex(budget.BudgetError, "not stable"):
+                budget.hold_switch_noise(self.NODES, gm, 0.86, (400.0, 300.0), self.TEMPERATURE)
 
 
 class Picks(unittest.TestCase):
@@ -97,9 +159,23 @@ class Picks(unittest.TestCase):
         dear = fake_design(8, tail=0.42e-3, snr=66.0)
         quiet = fake_design(8, tail=0.40e-3, snr=65.5)
         for options in ({11.0: cheap, 12.0: dear}, {12.0: dear, 11.0: cheap}):
-            self.assertEqual(budget.pick_input(options), 11.0)
+            self.assertEqual(budget.pick_input(options, 0.1e-3), 11.0)
         for options in ({11.0: cheap, 11.5: quiet}, {11.5: quiet, 11.0: cheap}):
-            self.assertEqual(budget.pick_input(options), 11.5)
+            self.assertEqual(budget.pick_input(options, 0.1e-3), 11.5)
+
+    def test_input_gm_id_that_closes_the_rows_in_either_order(self):
+        closes = fake_design(8, tail=0.40e-3, snr=65.0, phase=60.01)
+        quieter = fake_design(8, tail=0.40e-3, snr=65.5, phase=59.99)
+        for options in ({12.0: closes, 12.5: quieter}, {12.5: quieter, 12.0: closes}):
+            self.assertEqual(budget.pick_input(options, 0.1e-3), 12.0)
+
+    def test_chosen_cs(self):
+        designs = {14: fake_design(14, phase=59.99), 15: fake_design(15)}
+        self.assertEqual(budget.take_chosen(designs, 0.1e-3, 15), 15)
+        with self.assertRaisesRegex(budget.BudgetError, "misses phase"):
+            budget.take_chosen(designs, 0.1e-3, 14)
+        with self.assertRaisesRegex(budget.BudgetError, "outside the scan"):
+            budget.take_chosen(designs, 0.1e-3, 16)
 
     def test_smallest_cs_that_meets_in_either_order(self):
         designs = {14: fake_design(14, snr=66.1), 13: fake_design(13, snr=66.05), 12: fake_design(12, snr=65.9)}
