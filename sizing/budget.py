@@ -55,7 +55,7 @@ MET3_AREA = 12.37e-18
 MET3_PERIMETER = 40.99e-18
 UNITS = range(8, 25)
 # Cs as chosen on the noise bench, whose thermal total lies below the terms here (README, section Noise)
-CHOSEN_UNITS = 15
+CHOSEN_UNITS = 18
 # cmfb_sc as drawn
 CMFB = json.loads(DRAWN.read_text())["cmfb_sc"]
 CC = CMFB["cc"]["units"] * MIM_DENSITY * (CMFB["cc"]["unit"] + MIM_EDGE) ** 2

@@ -1,6 +1,7 @@
 import io
 import json
 import math
+import re
 import shutil
 import sys
 import tempfile
@@ -313,6 +314,32 @@ class Generated(unittest.TestCase):
                 finger = device["w"] / device["nf"]
                 self.assertAlmostEqual(finger * 200, round(finger * 200), delta=1e-6)
                 self.assertIn(device["l"], budget.LENGTHS)
+
+
+def array_units(text):
+    """Units per side and unit size of mimarray_cs, from its two bus instances of the unit symbol."""
+    found = re.findall(r"^C \{mimarray\.sym\} .*\{name=x([12])\[(\d+):0\] unit=([0-9.]+)\}$", text, re.M)
+    if sorted(side for side, _, _ in found) != ["1", "2"] or len({(top, unit) for _, top, unit in found}) != 1:
+        raise ValueError(f"mimarray_cs: not two equal sides of units: {found}")
+    return int(found[0][1]) + 1, float(found[0][2])
+
+
+class DrawnCs(unittest.TestCase):
+    def test_array_takes_the_budget_cs(self):
+        cs = json.loads((ROOT / "sizing" / "sizes.json").read_text())["cs"]
+        units, unit = array_units((ROOT / "xschem" / "mimarray_cs.sch").read_text())
+        self.assertEqual(units, cs["units"])
+        self.assertEqual(unit, cs["unit_um"])
+        self.assertEqual(units, budget.CHOSEN_UNITS)
+
+    def test_unequal_sides_fail(self):
+        text = ("C {mimarray.sym} 0 0 0 0 {name=x1[14:0] unit=7.9}\n"
+                "C {mimarray.sym} 200 0 0 0 {name=x2[13:0] unit=7.9}\n")
+        with self.assertRaises(ValueError):
+            array_units(text)
+        with self.assertRaises(ValueError):
+            array_units(text.splitlines()[0])
+        self.assertEqual(array_units(text.replace("[13:0]", "[14:0]")), (15, 7.9))
 
 
 class Sweep(unittest.TestCase):

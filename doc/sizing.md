@@ -7,12 +7,12 @@ Each channel of the SHA samples its input on Cs and holds it by flipping Cs arou
 
 Equation (1) of *A Design of Pipelined Analog-to-Digital Converter with Multi SHA Structure*, 12 ln2 tau = 15 ns, asks for a closed-loop f-3dB of 88.3 MHz without slewing. Here each output slews at I_tail/2 until its error falls below the input pair's linear range, 1/(beta gm/Id), and then settles linearly to 1/4096 of the 0.5 V step per side. The loop is taken at the 60 deg phase-margin floor, where the second pole sits at 1.5 times the unity-gain frequency beta gm/C, and the envelope of the step response is used. The RC of the closed merge switch SM into the 1 pF load is added after the loop. Currents are derived for 13.5 ns, which keeps 1.5 ns of the 15 ns row for extracted wiring and the gain-boost doublet.
 
-The effective load per side in hold at ss, 3.0 V, 125 C with Cs = 1944 fF is itemised below. Off switches count 0.39 fF per um of width on each side that touches the output, and closed switches add their channel from the kit's oxide.
+The effective load per side in hold at ss, 3.0 V, 125 C with Cs = 2333 fF is itemised below. Off switches count 0.39 fF per um of width on each side that touches the output, and closed switches add their channel from the kit's oxide.
 
 | Item | fF |
 |---|---|
 | next-stage load | 1000.0 |
-| feedback network (1 - beta) Cs | 273.1 |
+| feedback network (1 - beta) Cs | 279.7 |
 | CMFB Cc and one Cs' bank, its switch closed | 139.4 |
 | CMFB switch of the other bank, off | 4.7 |
 | S1 off, bottom-plate side | 87.7 |
@@ -20,22 +20,22 @@ The effective load per side in hold at ss, 3.0 V, 125 C with Cs = 1944 fF is ite
 | S1e off, output side | 11.7 |
 | SM closed, both sides and channel | 144.5 |
 | SM of the other channel, off | 29.2 |
-| Cs bottom plate to substrate | 32.5 |
+| Cs bottom plate to substrate | 39.0 |
 | OTA output (cascode drains) | 88.8 |
 | output wiring (estimate) | 30.0 |
-| total | 1957 |
+| total | 1970 |
 
-The summing node carries 318 fF (input pair, S1e and wiring), so beta = 0.859.
+The summing node carries 318 fF (input pair, S1e and wiring), so beta = 0.880.
 
 | Corner | f unity (MHz) | Slew (ns) | Linear (ns) | SM (ns) | Total (ns) | Whole-step sum (ns) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 218 | 4.18 | 6.47 | 0.56 | 11.21 | 13.79 | 67.0 |
-| ss, 3.0 V, 125 C | 168 | 3.94 | 8.74 | 0.56 | 13.24 | 16.27 | 71.2 |
-| ss, 3.0 V, -40 C | 273 | 4.32 | 4.98 | 0.56 | 9.86 | 12.09 | 62.7 |
+| tt, 3.3 V, 27 C | 222 | 4.22 | 6.34 | 0.56 | 11.12 | 13.68 | 66.3 |
+| ss, 3.0 V, 125 C | 171 | 3.99 | 8.56 | 0.56 | 13.11 | 16.12 | 70.6 |
+| ss, 3.0 V, -40 C | 278 | 4.36 | 4.88 | 0.56 | 9.80 | 12.01 | 61.9 |
 
-The slowest corner is ss, 3.0 V, 125 C at 13.24 ns against 15 ns. The whole-step sum slews the full 0.5 V and then settles linearly from the full step, which is an upper bound. At the currents below it reaches 16.27 ns, over the row. The step bench on the extracted cell decides. With an input gm of 0.9 mS the same load settles in 29.5 ns and fails.
+The slowest corner is ss, 3.0 V, 125 C at 13.11 ns against 15 ns. The whole-step sum slews the full 0.5 V and then settles linearly from the full step, which is an upper bound. At the currents below it reaches 16.12 ns, over the row. The step bench on the extracted cell decides. With an input gm of 0.9 mS the same load settles in 29.1 ns and fails.
 
-The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V, 125 C) and the pole of S2 with the feedback network (0.89 GHz), evaluated at the unity-gain frequency. The lowest margin is 62.7 deg, above the 60 deg floor that the settling budget assumes. Without boosting the DC gain would be about 47 dB (gds at 0.6 V), so the boosters must add at least 23 dB to meet the 70 dB row.
+The phase margin is estimated from the folding-node pole (1.18 GHz at ss, 3.0 V, 125 C) and the pole of S2 with the feedback network (0.87 GHz), evaluated at the unity-gain frequency. The lowest margin is 61.9 deg, above the 60 deg floor that the settling budget assumes. Without boosting the DC gain would be about 47 dB (gds at 0.6 V), so the boosters must add at least 23 dB to meet the 70 dB row.
 
 ## Currents
 
@@ -71,7 +71,7 @@ W is the total width of one device. The operating point is at ss, 3.0 V, 125 C. 
 | S2 | 20 | 40 | 657 | the feedback pole |
 | SM | 25 | 50 | 526 | the RC into the load |
 
-The resistance of S1 is the signed-off worst figure of tgate_l, and the others are scaled from it by width. cmfb_sc is taken as drawn, with Cc = 25.2 fF and two banks of Cs' = 91.1 fF per side, one of which joins Cc in each phase, and 8 switches of wn 4 um and wp 8 um per side. Sampling settles to 1/4096 in 31.9 ns (tau 3.83 ns through the 50 Ohm source, S1, S1e and the OTA's 1/gm) within the sampling phase. The tracking distortion of S1 grows in proportion to Cs, so the -108 dB that *Design review of the architecture* (finding R5) gives for 1 pF becomes about -102 dB.
+The resistance of S1 is the signed-off worst figure of tgate_l, and the others are scaled from it by width. cmfb_sc is taken as drawn, with Cc = 25.2 fF and two banks of Cs' = 91.1 fF per side, one of which joins Cc in each phase, and 8 switches of wn 4 um and wp 8 um per side. Sampling settles to 1/4096 in 38.2 ns (tau 4.60 ns through the 50 Ohm source, S1, S1e and the OTA's 1/gm) within the sampling phase. The tracking distortion of S1 grows in proportion to Cs, so the -108 dB that *Design review of the architecture* (finding R5) gives for 1 pF becomes about -101 dB.
 
 ## Noise and Cs
 
@@ -99,19 +99,19 @@ The hold switches are taken in a half circuit of three nodes, the OTA output, th
 | 23 | 2981 | 12.5 | 0.40 | 0.877 | 13.37 | 66.878 | 65.670 |
 | 24 | 3111 | 12.5 | 0.40 | 0.881 | 13.34 | 66.945 | 65.740 |
 
-For each Cs the input pair's gm/Id is the one that closes the binding rows with the least tail current, and among equal currents the one with the lower noise. The terms at Cs = 1944 fF are:
+For each Cs the input pair's gm/Id is the one that closes the binding rows with the least tail current, and among equal currents the one with the lower noise. The terms at Cs = 2333 fF are:
 
 | Term | 27 C (V^2) | 125 C (V^2) |
 |---|---|---|
-| switches, 2kT/Cs | 4.26e-09 | 5.66e-09 |
-| OTA, sampled on the top plate | 8.35e-09 | 1.17e-08 |
-| OTA, hold phase | 9.10e-09 | 1.28e-08 |
-| S2 in hold | 4.77e-09 | 5.49e-09 |
-| SM in hold | 4.67e-09 | 5.80e-09 |
-| total | 3.11e-08 | 4.14e-08 |
-| SNR (dB) | 66.03 | 64.80 |
+| switches, 2kT/Cs | 3.55e-09 | 4.71e-09 |
+| OTA, sampled on the top plate | 6.88e-09 | 9.65e-09 |
+| OTA, hold phase | 8.82e-09 | 1.24e-08 |
+| S2 in hold | 4.83e-09 | 5.56e-09 |
+| SM in hold | 4.69e-09 | 5.83e-09 |
+| total | 2.88e-08 | 3.82e-08 |
+| SNR (dB) | 66.38 | 65.15 |
 
-The design takes Cs = 15 units of 7.9 um (1944 fF per side), for which the terms give 64.80 dB at 125 C. Cs is chosen on the noise bench (README, section Noise), whose thermal total lies below these terms, because the op-amp's output resistance is part of the sampling network and the switch resistances here are the worst, at -40 C. These terms meet the 66 dB snr row at 125 C at no Cs up to 24 units (65.50 dB at 22 units). The 8 units of *drogue-cells architecture* give 63.16 dB. Cs of 8 to 22 units closes the settling, phase-margin, sampling and current rows, and 23 and 24 units miss the phase-margin and sampling rows. mimarray_l holds 8 units per side, so this Cs needs a larger array.
+The design takes Cs = 18 units of 7.9 um (2333 fF per side), for which the terms give 65.15 dB at 125 C. Cs is chosen on the noise bench (README, section Noise), whose thermal total lies below these terms, because the op-amp's output resistance is part of the sampling network and the switch resistances here are the worst, at -40 C. These terms meet the 66 dB snr row at 125 C at no Cs up to 24 units (65.50 dB at 22 units). The 8 units of *drogue-cells architecture* give 63.16 dB. Cs of 8 to 22 units closes the settling, phase-margin, sampling and current rows, and 23 and 24 units miss the phase-margin and sampling rows. mimarray_l holds 8 units per side, so this Cs needs a larger array.
 
 ## Switch gate load and clock current
 
