@@ -78,7 +78,7 @@ C {code_shown.sym} -1260 280 0 0 {name=params only_toplevel=false value="* defau
 .param start=-1
 * thermal noise at the hold output in V^2, sampled and hold terms with the switches as resistors, from
 * tb_noise_ac at each corner (ff, -40 C, 3.6 V; ss, 125 C, 3.0 V; tt, 27 C, 3.3 V), keyed by the supply
-.param noise_v2=\{vdd > 3.45 ? 1.915e-8 : vdd < 3.15 ? 3.330e-8 : 2.456e-8\}
+.param noise_v2=\{vdd > 3.45 ? 1.719e-8 : vdd < 3.15 ? 3.086e-8 : 2.245e-8\}
 "}
 C {code_shown.sym} -1260 480 0 0 {name=start only_toplevel=false value="* channel A samples first, its first sampling instant is the rising edge at 50 ns;
 * channel B holds at t = 0, so its summing nodes and both control nodes start from set values
