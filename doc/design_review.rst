@@ -968,10 +968,23 @@ Nothing was run on extracted netlists.
        term for S2 and SM in hold, which give 9.4e-9 V^2 of the 3.33e-8 V^2
        total.
      - stretch row unmet
-     - Before the arrays are laid out, either Cs grows to about 19 units
-       or S2 and SM are widened, and the sizing report gains the hold
-       switches' term. Not done in this step.
-     - snr, listed in ``signoff/pending``.
+     - The sizing report gains the hold switches' term, from a half
+       circuit of the op-amp output, the bottom plate and OUT, which agrees
+       with the bench within 1 % at the bench's on-resistances. S2 is no
+       minor term: the loop holds the bottom plate, so its noise appears
+       whole on the op-amp output, 4.58e-9 V^2 against 4.90e-9 V^2 for SM
+       at 18 units. Cs grows to 18 units per side, the smallest candidate
+       of 15 to 23 units whose thermal total meets 66 dB (66.07 dB; 17 units
+       give 65.98 dB) with settling, settling_hold_step, pm, pm_sample,
+       dc_gain and current kept with margin on the extracted-device
+       estimate. The record reads 66.16 dB at ss, 125 C and 67.54 dB at tt,
+       and stops at ff as before. S2 and SM stay as
+       drawn, because widening both by 1.5x buys 0.20 dB for 0.72 ns of
+       settling, and a wider SM only moves noise into the term of S2. The
+       cold thd row reads -82.32 dB at ss with the larger Cs.
+     - snr on the schematic (README, section Noise); the row stays in
+       ``signoff/pending`` until ff is measured and the extracted cell
+       judges it.
    * - X3
      - CI on a fresh clone at commit aba6a66 took 1071 s on this machine's
        8 cores and 93 min of CPU (51 tone runs, tone256, the noise bench and

@@ -352,14 +352,15 @@ out.
 ## Sample-and-hold cell
 
 `sha_2ch` holds two identical flip-around channels, each with its own
-ota_fcgb, cmfb_sc, the Cs arrays mimarray_cs (15 units of 7.9 um per side),
+ota_fcgb, cmfb_sc, the Cs arrays mimarray_cs (18 units of 7.9 um per side),
 the input switches S1 (tgate_l), the top-plate switches S1e (tgate_s1e), the
 feedback switches S2 (tgate_s2) and the merge switches SM (tgate_sm), which
 put the holding channel's outputs on OUTP and OUTN. clkgen_nol drives both
 channels, and `sha_bias` mirrors the single IBIAS into one 20 uA output for
 each op-amp, because two op-amps on one IBIAS node split it (199.7 uA in
 each tail instead of 400 uA). `xschem/sha/generate.py` writes both cells
-from `xschem/sha/sizes.json` (`make sha-schematics`).
+from `xschem/sha/sizes.json`, and mimarray_cs from the Cs of
+`sizing/sizes.json` (`make sha-schematics`).
 
 | Port | Function |
 |---|---|
@@ -449,9 +450,13 @@ where dR is the swing of the even part of its on-resistance over the input
 range, because the even part is not cancelled differentially. At ss, 3.0 V,
 -40 C, tgate_l reads 61 to 172 Ohm over VCM -+ 0.25 V (a DC run of the
 schematic with 1 mV across), almost monotonic, so the even part moves only
-from 107.5 to 119.4 Ohm. With Cs = 1.944 pF that is 11.9 Ohm and an HD3 near
--91 dB, against -69.7 dB had the 114 Ohm swing been even. The cold thd row
-reads -83.5 dB at ss, so S1 keeps its size.
+from 107.5 to 119.4 Ohm. With Cs = 1.944 pF (15 units) that is 11.9 Ohm and
+an HD3 near -91 dB, against -69.7 dB had the 114 Ohm swing been even. The
+cold thd row read -83.5 dB at ss, so S1 keeps its size. The HD3 grows in
+proportion to Cs, so 18 units add 1.6 dB. With them the cold row reads
+-82.32 dB at ss and -88.04 dB at tt on the schematic (`signoff sim
+signoff/sha.toml tone --schematic --corner ss,tt --at temp=-40 --at vdd=3.0
+--samples 0` at commit df234c9).
 
 | Fault | Row | Hand figure | On the schematic | Caught |
 |---|---|---|---|---|
@@ -489,26 +494,79 @@ The kit gives a fully-on nfet_g5v0d10v5 too little thermal noise, about
 three quarters of 4kT/Ron at these biases, and at ff, -40 C, 3.6 V the
 nfets of the CMFB switches read negative. ngspice then prints such a
 contribution as nan but adds it into the total. With the kit's switches the
-thermal total at ss, 125 C is 2.99e-8 V^2 (66.22 dB), which would pass, so
-the trap hides 3.4e-9 V^2 (0.47 dB) and the result is taken from the
-resistor runs.
+thermal total at ss, 125 C with 15 units was 2.99e-8 V^2 (66.22 dB), which
+would have passed, so the trap hid 3.4e-9 V^2 (0.47 dB), and the result is
+taken from the resistor runs.
 
 | Term (V^2, differential) | Sizing, 27 C | tt, 3.3 V, 27 C | Sizing, 125 C | ss, 3.0 V, 125 C |
 |---|---|---|---|---|
-| switches while sampling (2kT/Cs in the sizing; source, S1, S1e) | 4.26e-09 | 1.86e-09 | 5.66e-09 | 2.09e-09 |
-| OTA, sampled on the top plate | 8.35e-09 | 7.26e-09 | 1.17e-08 | 8.75e-09 |
-| OTA, hold phase | 9.10e-09 | 9.20e-09 | 1.28e-08 | 1.28e-08 |
-| S2 and SM in hold (not in the sizing) | | 6.03e-09 | | 9.40e-09 |
-| CMFB, both phases | | 0.21e-09 | | 0.29e-09 |
-| thermal total | 2.17e-08 | 2.46e-08 | 3.01e-08 | 3.33e-08 |
-| SNR from the thermal total (dB) | 67.60 | 67.07 | 66.18 | 65.75 |
-| flicker from 1 kHz, not counted | | 4.40e-09 | | 4.92e-09 |
+| switches while sampling (2kT/Cs in the sizing; source, S1, S1e) | 3.55e-09 | 1.45e-09 | 4.71e-09 | 1.65e-09 |
+| OTA, sampled on the top plate | 6.88e-09 | 5.73e-09 | 9.65e-09 | 6.98e-09 |
+| OTA, hold phase | 8.82e-09 | 8.98e-09 | 1.24e-08 | 1.25e-08 |
+| S2 in hold | 4.83e-09 | 2.84e-09 | 5.56e-09 | 4.58e-09 |
+| SM in hold | 4.69e-09 | 3.26e-09 | 5.83e-09 | 4.90e-09 |
+| CMFB, both phases | | 0.19e-09 | | 0.26e-09 |
+| thermal total | 2.88e-08 | 2.25e-08 | 3.82e-08 | 3.09e-08 |
+| SNR from the thermal total (dB) | 66.38 | 67.46 | 65.15 | 66.07 |
+| flicker from 1 kHz, not counted | | 4.10e-09 | | 4.62e-09 |
 
-The switches give less than 2kT/Cs while sampling, because the op-amp's
-output resistance is part of the tracking network and its noise is counted
-with the op-amp. The term that the sizing report leaves out is the thermal
-noise of S2 and SM in hold, which reaches OUT through the loop and the load.
-At ff, -40 C, 3.6 V the thermal total is 1.92e-08 V^2 (68.15 dB).
+The figures are those of Cs = 18 units. The switches give less than 2kT/Cs
+while sampling, because the op-amp's output resistance is part of the
+tracking network and its noise is counted with the op-amp. At ff, -40 C,
+3.6 V the thermal total is 1.72e-08 V^2 (68.62 dB).
+
+S2 and SM reach OUT through the loop and the load. Within the loop's
+bandwidth the op-amp holds the bottom plate still, so the noise of S2
+appears whole on the op-amp output and passes through SM into the load,
+whereas SM alone would give kT/C_L per side with the op-amp output held and
+kT C_x/(C_L (C_x + C_L)) with it free, C_x being the rest of the output
+load. The sizing report takes both in a half circuit of the op-amp output,
+the bottom plate and OUT (*Sizing of the SHA*, section Noise and Cs). With
+the bench's on-resistances at ss, 125 C (409 Ohm for S2 and 327 Ohm for SM)
+it gives 4.16e-09 and 5.16e-09 V^2 at 15 units against 4.53e-09 and
+4.87e-09 V^2 on the bench, so the sum agrees within 1 %. With the worst
+resistances of the report, which are those at -40 C, it reads 20 % high. By
+the same half circuit a narrower or wider SM moves noise between the two
+terms and barely changes their sum (9.36e-09 V^2 at 400 Ohm, 9.12e-09 V^2 at
+25 Ohm), and only a wider S2 lowers it. S2 is therefore no minor term. It
+gives 4.58e-09 V^2, 15 % of the 3.14e-08 V^2 that 66 dB allows, and SM gives
+4.90e-09 V^2 (0.45 kT/C_L per side).
+
+Cs was chosen on the candidates below. The snr is that of the thermal total
+(`signoff sim signoff/sha.toml noise_ac --schematic --corner ss --samples
+0`). The other columns are the worst over every corner and vertex of the
+extracted-device estimate (`python3 sizing/estimate.py`, then `signoff sim
+signoff/sha.toml loop loop_sample hold_step step --schematic --samples 0 -D
+netlists=build/estimate/netlist -j 3` and the same for tone), whose array
+takes the squarest shape of both sides' units (5 x 6 for 15 units, 2 x 17
+for 17). The lines that a candidate must keep on the estimate are settling
+and settling_hold_step at most 14 ns, pm and pm_sample at least 63 deg,
+current at most 2.85 mA and dc_gain at least 70 dB. dc_gain reads 91.15 to
+91.21 dB at worst (ff, 125 C, 3.0 V) for every candidate. S2 and SM 1.5x
+are tgate_s2 of wn 30 um, wp 60 um, nf 6 and tgate_sm of wn 37.5 um, wp
+75 um, nf 6.
+
+| Cs (units) | S2, SM | snr, thermal (dB) | settling (ns) | settling_hold_step (ns) | pm (deg) | pm_sample (deg) | current (mA) |
+|---|---|---|---|---|---|---|---|
+| 15 | as drawn | 65.75 | 11.78 | 12.39 | 70.60 | 64.55 | 2.740 |
+| 17 | as drawn | 65.98 | 11.89 | 12.41 | 69.57 | 67.04 | 2.740 |
+| 18 | as drawn | 66.07 (record 66.16) | 11.94 | 11.68 | 70.38 | 68.94 | 2.740 |
+| 19 | as drawn | 66.16 | 12.08 | 12.07 | 69.29 | 69.64 | 2.740 |
+| 21 | as drawn | 66.31 | 12.25 | 11.55 | 70.11 | 72.34 | 2.740 |
+| 23 | as drawn | 66.43 | 12.42 | 11.44 | 68.92 | 73.87 | 2.740 |
+| 18 | both 1.5x | 66.27 | 12.66 | 12.21 | 73.10 | 68.08 | 2.751 |
+| 17 | S2 1.5x | 66.30 | 12.32 | 13.85 | 74.23 | 66.82 | 2.745 |
+
+For every candidate pm is lowest at ss, -40 C, 3.0 V, pm_sample at ff,
+-40 C, 3.0 V and the current highest at ff, whereas settling and
+settling_hold_step take their worst at different vertices from one
+candidate to the next. The design takes 18 units with S2 and SM as drawn, the
+smallest Cs that meets 66 dB in the thermal total with every line kept.
+17 units miss by 0.02 dB. Widening both switches by 1.5x at 18 units buys
+0.20 dB for 0.72 ns of settling, and widening S2 alone lets 17 units reach
+66.30 dB but takes settling_hold_step to 13.85 ns, within 0.15 ns of its
+line, so neither is taken. The budget's own tracking row fails from 23 units,
+where sampling takes 48.8 ns to settle to 1/4096 against the 47 ns phase.
 
 The testbench `xschem/tb/tb_noise.sch` is the tone testbench with 25 cycles
 in 512 samples (0.9766 MHz) and a trrandom source in series with the
@@ -525,26 +583,27 @@ With 512 samples the estimate has a spread of 0.28 dB rms over seeds.
 
 | Corner | Variance (V^2) | snr_db | noise_uv |
 |---|---|---|---|
-| tt, 3.3 V, 27 C | 2.456e-08 | 67.25 | 153.4 |
-| ss, 3.0 V, 125 C | 3.330e-08 | 65.87 | 180.0 |
-| ff, 3.6 V, -40 C | 1.915e-08 | not measured | |
+| tt, 3.3 V, 27 C | 2.245e-08 | 67.54 | 148.4 |
+| ss, 3.0 V, 125 C | 3.086e-08 | 66.16 | 173.9 |
+| ff, 3.6 V, -40 C | 1.719e-08 | not measured | |
 
-The schematic misses the 66 dB stretch row at 125 C by 0.13 dB in the
-record and by 0.25 dB in the thermal total, so Cs or the hold switches must
-change before any array is laid out. The sampled terms (1.08e-08 V^2 at
-125 C) scale with 1/Cs, so Cs alone needs about 19 units, whereas S2 and SM
-add 9.4e-09 V^2. At ss the seeds 1, 2 and 3 read 65.87, 65.41 and 65.93 dB
-(mean 65.74 dB, which is the figure that the variance gives), and seed 1
-run again outside signoff read 65.8653 dB, exactly as before. These seed
-runs were made before the steps were rounded, which left the tt and ss
-figures unchanged. At ff, -40 C, 3.6 V the transient stops with a timestep
-too small at 575 ns, with bare steps and with rounded ones, while the same
-deck with the noise source at 0 V runs, so the ff figure is missing.
+With 18 units the schematic meets the 66 dB stretch row at 125 C by
+0.16 dB in the record and by 0.07 dB in the thermal total, which is less
+than the record's spread over seeds, so the row stays listed until the
+extracted cell is judged. At 15 units the record read 65.87 dB and the
+thermal total 65.75 dB, and the seeds 1, 2 and 3 read 65.87, 65.41 and 65.93 dB (mean 65.74 dB, which is
+the figure that the variance gives). At ff, -40 C, 3.6 V the transient
+stopped at 15 units with a timestep too small at 575 ns, with bare steps and
+with rounded ones, while the same deck with the noise source at 0 V ran. At
+18 units it stops in the same way at 375 ns (trouble with node
+vvcm#branch), so the ff figure is still missing.
 
-The figures come from `signoff sim signoff/sha.toml noise_ac --schematic
---samples 0` and `signoff sim signoff/sha.toml noise --schematic --corner C
---samples 0` at commit 2edd700. One noise run at ss took 351 s with one
-ngspice thread.
+The variances and the terms at 18 units come from `signoff sim
+signoff/sha.toml noise_ac --schematic --samples 0 -j 3` at commit df234c9,
+and the records from `signoff sim signoff/sha.toml noise --schematic --corner
+C --samples 0` at commit 89b2cdc. The run at ss took 311 s with one ngspice
+thread. The candidates' estimate runs were made on the tree of commit
+b329911 with Cs, S2 and SM set as listed.
 
 ## Run time
 
@@ -589,7 +648,7 @@ about 47 min for.
 | `make sizing` | reruns the device sweeps and the budget |
 | `make ota-schematics` | rewrites the OTA schematics from their sizes |
 | `make clock-schematics` | rewrites clkgen_nol and its testbench from their sizes |
-| `make sha-schematics` | rewrites sha_2ch and sha_bias from their sizes |
+| `make sha-schematics` | rewrites sha_2ch and sha_bias from their sizes and mimarray_cs from the budget's Cs |
 
 ## Tools
 
