@@ -464,9 +464,13 @@ signoff/sha.toml tone --schematic --corner ss,tt --at temp=-40 --at vdd=3.0
 | clock_overlap_spur | spur | -16.58 dBc, 20 log tan(pi 3/64) | -16.08 dBc at ff (-16.18 at tt, -16.22 at ss) | yes |
 | chb_cap_minus_unit | spur | about -71 dBc | -72.47 dBc at ss (-75.64 at tt, -79.64 at ff) | no, listed |
 
-The fault figures are from the same run. clock_overlap_spur also takes THD
-to -59.8 dB at tt, because each channel's SM then closes onto the other's
-held output.
+The fault figures are from the same run, at 15 units. clock_overlap_spur
+also takes THD to -59.8 dB at tt, because each channel's SM then closes onto
+the other's held output. chb_cap_minus_unit now takes channel B from 18 to
+17 units per side. One unit shifts the sampling time constant by the same
+87 ps at any Cs, and the patched schematic reads -72.45 dBc at ss (-75.52 at
+tt, -79.64 at ff) with the patch applied by hand and `signoff sim
+signoff/sha.toml tone --schematic --samples 0` at commit 823cdc3.
 
 Near -100 dB the figures carry ngspice's integration error. On the ff deck
 of the short form, reltol 1e-3 (the default, used by every bench) reads
