@@ -562,7 +562,9 @@ in the row.
      - ``settling_hold_step`` on the extracted cell
      - open
    * - B15
-     - The output common mode settles 7.3 mV below to 8.0 mV above VCM
+     - On one channel with the start-up bench's ideal phases (0.5 ns
+       edges) and ideal 20 uA bias, the output common mode settles 7.3 mV
+       below to 8.0 mV above VCM
        (``cm_offset_mv`` of the start-up bench, before the CMFB change 7.7
        mV below to 7.2 mV above), so the start-up is judged against the
        settled common mode and not against VCM. With the boosters of B10 as
@@ -572,9 +574,10 @@ in the row.
        sets CMC - VOCM to VREF - VCM exactly, so the offset is the
        difference between the gate voltage that the sinks need and VREF of
        ota_bias, whose PMOS mirror and diode sit at other drain voltages.
+       The whole cell, with its own clock generator, misses the row too and
+       settles further above VCM at ff.
      - None in cmfb_sc, which can only transfer VREF. A replica of the sink
-       with matched drain voltages in ota_bias would remove it. A
-       differential stage tolerates the 8 mV.
+       with matched drain voltages in ota_bias would remove it.
      - The project's row ``settling_cm_offset`` (within 1 mV of VCM), listed
        as unmet
      - open
@@ -628,9 +631,12 @@ extracted netlists.
      - A project row on the summing nodes' minimum in ``tb_cm_start``
        (at least -0.3 V), judged on the extracted cell. Not written yet.
    * - V2
-     - The settled output common mode is 10.85 mV below VCM at ss, 125 C,
-       3.6 V, against the 1 mV that the issue asked for; the start-up row
-       judges against the settled common mode instead.
+     - The settled output common mode of one channel with the bench's ideal
+       phases and ideal bias is 10.85 mV below VCM at ss, 125 C, 3.6 V,
+       against the 1 mV that the issue asked for; the start-up row judges
+       against the settled common mode instead. The whole cell, with its own
+       clock generator, misses the row too and settles further above VCM at
+       ff.
      - blocks ``settling_cm_offset``
      - VREF from a replica of the sink branch with matched drain voltages
        (B15).
@@ -653,6 +659,13 @@ extracted netlists.
      - note
      - The next stage and the tone bench read OUT before P2 falls.
      - A tone-bench check that its read instant precedes the falling P2.
+   * - V5
+     - No bench measures the whole cell's settled common mode, which with
+       its own clock generator lies further above VCM at ff than the
+       one-channel bench shows.
+     - risk
+     - A row on the whole cell.
+     - None yet.
 
 The review found no fault in these: the common-mode margin while sampling
 (100.4 to 119.3 deg) and pm_sample (72.7 to 79.8 deg) over the three corners

@@ -458,7 +458,8 @@ of the 244 uV limit (*Design review*, section Review of the clock generator and 
 the junctions.
 
 `signoff run signoff/sha.toml` at commit f693095 met settling on the
-schematic at every corner and vertex, worst 13.10 ns at ss, -40 C, 3.0 V.
+schematic at every corner and vertex, worst 13.10 ns at ss, -40 C, 3.0 V,
+from P2's 50 % point, not from the CLK edge.
 The fault input_pair_half_w (half the width on the INN half of both
 op-amps' input pairs) reads 14.82 ns at ff, -40 C, 3.0 V on the schematic,
 so settling does not catch it, and it is listed in `signoff/pending`.
@@ -614,7 +615,8 @@ are tgate_s2 of wn 30 um, wp 60 um, nf 6 and tgate_sm of wn 37.5 um, wp
 For every candidate pm is lowest at ss, -40 C, 3.0 V, pm_sample at ff,
 -40 C, 3.0 V and the current highest at ff, whereas settling and
 settling_hold_step take their worst at different vertices from one
-candidate to the next. The design takes 18 units with S2 and SM as drawn, the
+candidate to the next; those figures count from P2's 50 % point, not from
+the CLK edge. The design takes 18 units with S2 and SM as drawn, the
 smallest Cs that meets 66 dB in the thermal total with every line kept.
 17 units miss by 0.02 dB. Widening both switches by 1.5x at 18 units buys
 0.20 dB for 0.72 ns of settling, and widening S2 alone lets 17 units reach
@@ -699,7 +701,9 @@ within 0.1 %.
 
 `make estimate` at commit 5220da7 gave the table below; a row's worst value is
 taken over the three corners and the four vertices of 3.0 to 3.6 V and -40
-to 125 C, and over 40 mismatch samples for the _mc rows.
+to 125 C, and over 40 mismatch samples for the _mc rows. The settling
+figures here and in the table of steps below count from P2's 50 % point, not
+from the CLK edge.
 
 | Row | Limit | Pass line | Schematic | Estimate | Estimate at |
 |---|---|---|---|---|---|
@@ -860,4 +864,8 @@ banks in each phase while the other sits across Cc, so the common mode is
 corrected while the channel samples as well as while it holds. The same
 testbench prints the settled common mode less VCM (row settling_cm_offset,
 within 1 mV), which is not met: the CMFB transfers VREF of ota_bias, which
-is no replica of the sinks' bias.
+is no replica of the sinks' bias. Its range, 10.9 mV below to 5.4 mV above
+VCM on the schematic, is that of one channel with this testbench's ideal
+phases and ideal 20 uA bias. The whole cell, with its own clock generator,
+misses the row too and settles further above VCM at ff; no testbench
+measures the whole cell's common mode.
