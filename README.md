@@ -865,7 +865,8 @@ corrected while the channel samples as well as while it holds. The same
 testbench prints the settled common mode less VCM (row settling_cm_offset,
 within 1 mV), which is not met: the CMFB transfers VREF of ota_bias, which
 is no replica of the sinks' bias. Its range, 10.9 mV below to 5.4 mV above
-VCM on the schematic, is that of one channel with this testbench's ideal
+VCM on the schematic (`signoff run signoff/sha.toml`, *drogue-cells design
+review*, B15), is that of one channel with this testbench's ideal
 phases and ideal 20 uA bias. The whole cell, with its own clock generator,
 misses the row too and settles further above VCM at ff; no testbench
 measures the whole cell's common mode.
